@@ -1,0 +1,62 @@
+# ENABIS build and verification
+
+PYTHON   ?= python3
+YOSYS    ?= yosys
+SIGNOFF  ?= signoff
+CONFIG   := signoff/enabis.toml
+# A macro run holds about 3 GB, so sign-off runs at most six at once
+JOBS     ?= 6
+
+RNG      ?= N
+CORNER   ?= tt
+TEMP     ?=
+rng_value := $(if $(filter L l 1,$(RNG)),1,0)
+temp_at   := $(if $(TEMP),--at temp=$(TEMP))
+margin_at := $(if $(filter 1,$(rng_value)),--at vdd=1.30 --at rng=1,--at vdd=1.62 --at rng=0)
+
+MACRO    := build/macro/enabis_macro.spice
+SEQUENCER_V     := build/macro/enabis_sequencer.v
+SEQUENCER_SPICE := build/macro/enabis_sequencer.spice
+
+.PHONY: all tables sizes macro sim margins check test clean
+
+all: macro
+
+# Device tables and the sizes drawn from them
+tables:
+	$(PYTHON) scripts/tables.py --out build/tables
+
+sizes: tables
+	$(PYTHON) scripts/sizes.py build/tables
+
+# Sequencer synthesis and the macro netlist
+$(SEQUENCER_V): rtl/enabis_sequencer.sv scripts/synth_sequencer.ys
+	mkdir -p build/macro
+	TMPDIR=/tmp $(YOSYS) -q -s scripts/synth_sequencer.ys
+
+$(SEQUENCER_SPICE): $(SEQUENCER_V) scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $(SEQUENCER_V) $@
+
+$(MACRO): $(SEQUENCER_SPICE) scripts/make_macro.py $(wildcard cells/*.spice)
+	$(PYTHON) scripts/make_macro.py $@
+
+macro: $(MACRO)
+
+# Pattern on the whole macro at one corner
+sim: macro
+	$(SIGNOFF) sim $(CONFIG) pattern --corner $(CORNER) --at rng=$(rng_value) $(temp_at)
+
+# Cell and sense amplifier margins with fixed-seed mismatch
+margins:
+	$(SIGNOFF) sim $(CONFIG) snm --corner $(CORNER) --at vdd=1.30 $(temp_at) --samples 30
+	$(SIGNOFF) sim $(CONFIG) write_margin --corner $(CORNER) $(margin_at) --at temp=$(or $(TEMP),0) --samples 30
+	$(SIGNOFF) sim $(CONFIG) sense_offset --corner $(CORNER) --at rng=$(rng_value) --samples 30
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+check: macro test
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,264 @@
+Sequencer
+=========
+
+The sequencer times every access of the macro from CLK, on rising edges only. It is written in
+SystemVerilog (``rtl/enabis_sequencer.sv``), synthesised onto sky130_fd_sc_hd by
+``scripts/synth_sequencer.ys`` and typed out as a SPICE subcircuit of kit cells by
+``scripts/netlist_to_spice.py``.
+
+An access takes six clock cycles, the phases p0 to p5. A three-bit Johnson counter walks through
+them and stops in p5, which is also the idle state, so the counter and its run-mode flop are clocked
+only during an access. The rising edge that starts an access also loads the address, data, write
+select and range into clock-gated capture registers, which are clocked once an access. Every control
+line is an AND-OR of at most two adjacent counter bits and a mode bit, and the mode bits change only
+at the first and last edge of an access, so each line changes once on its edge and does not glitch.
+
+Ports
+-----
+
+The SPICE subcircuit has the ports below in this order, buses low bit first (A0 to A3, D0 to D15,
+A_Q0 to A_Q3, D_Q0 to D_Q15), followed by VDD and VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 60
+
+   * - Port
+     - Dir
+     - Function
+   * - CLK
+     - in
+     - Macro clock.
+   * - RST_N
+     - in
+     - Asynchronous reset, active low. Resets every register.
+   * - CE
+     - in
+     - Access request, sampled on every rising edge while READY is high.
+   * - WE
+     - in
+     - Write select (1 = write), sampled with CE.
+   * - RNG
+     - in
+     - Range select (0 = N, 1 = L), sampled with CE.
+   * - A[3:0]
+     - in
+     - Row address, sampled with CE.
+   * - D[15:0]
+     - in
+     - Write data, sampled with CE.
+   * - READY
+     - out
+     - High in idle and in p5. An access can start on any rising edge while it is high.
+   * - A_Q[3:0]
+     - out
+     - Registered address to the decoder's predecoders.
+   * - D_Q[15:0]
+     - out
+     - Registered data, one bit to each write driver.
+   * - WLE
+     - out
+     - Wordline enable to the decoder.
+   * - PCH_N
+     - out
+     - Precharge, active low (low in idle and reset).
+   * - PRE, BOOST
+     - out
+     - Pre-bias release and boost for the 16 suppliers. They carry the same timing on two buffers.
+   * - RNG_Q
+     - out
+     - Registered range to the suppliers.
+   * - WDE
+     - out
+     - Write driver enable.
+   * - SAE
+     - out
+     - Sense enable.
+
+Operation
+---------
+
+We number the rising edges of an access e0 to e5. Edge e0 is the rising edge at which CE is high
+while READY is high. Phase pk is the clock cycle from ek to the next edge. The table gives every
+change, and nothing changes on any other edge. In idle every control output is low and READY is
+high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30 30
+
+   * - Edge
+     - Write
+     - Read, N range
+     - Read, L range
+   * - e0
+     - A_Q, D_Q, RNG_Q load. READY falls. PCH_N and WDE rise.
+     - A_Q, D_Q, RNG_Q load. READY falls.
+     - A_Q, D_Q, RNG_Q load. READY falls.
+   * - e1
+     - PRE and BOOST rise.
+     - WLE rises (precharge still on).
+     - WLE and PCH_N rise.
+   * - e2
+     - WLE rises.
+     - PCH_N rises.
+     - SAE rises.
+   * - e3
+     - WLE falls.
+     - SAE rises.
+     - WLE falls.
+   * - e4
+     - PRE, BOOST and WDE fall.
+     - WLE falls.
+     - SAE falls, Q held.
+   * - e5
+     - PCH_N falls. READY rises.
+     - SAE and PCH_N fall, Q held. READY rises.
+     - PCH_N falls. READY rises.
+
+The read mode (N or L) is the value of RNG at e0. Edge e5 leaves the sequencer in idle, and the next
+edge samples CE again, so back-to-back accesses start every six cycles. CE, WE, RNG, A and D must be
+stable from before e0 until after it (the macro testbenches change them at the falling edge before e0
+and hold them for one cycle). CE is ignored while READY is low. A write does not change Q.
+
+Read data
+---------
+
+SAE rises at e3 in N and at e2 in L, and the sense amplifiers hold Q while SAE is low, until SAE of
+the next read rises. At the slow corners SAE follows its edge by up to 1.24 ns in N and 3.1 ns in L
+(see the measured figures below), and the latch needs its own resolution time on top, so Q should be
+read from e5 on in N and from e4 on in L. The window closes when SAE of the next read rises after
+that read's e3 (N) or e2 (L). For example, with the 1.6 ns bench clock in N and a read whose e0 is at
+13.6 ns, e5 is at 21.6 ns. If a second read starts at its e0 of 23.2 ns, its SAE follows its e3 at
+28.0 ns, so Q may be sampled from 21.6 ns to 28.0 ns.
+
+Reset
+-----
+
+While RST_N is low every register is held at 0, so READY is high, PCH_N is low (precharge on),
+PRE and BOOST are low (WAL grounded), WLE, WDE and SAE are low, and A_Q, D_Q and RNG_Q are 0. The
+sense amplifiers take RST_N directly and clear Q. RST_N must be released with CE low, at least one
+rising edge before the first access. The gated clocks do not run in idle with CE low, so the release
+never races a clock edge.
+
+Range changes
+-------------
+
+RNG is sampled at e0 with the access, so change it only while CE is low. An access that samples
+RNG = 1 must run at VDD of 1.50 V or less. Going from L to N, set RNG to 0 before VDD rises above
+1.50 V. Going from N to L, lower VDD into the L range first and then set RNG to 1. RNG_Q keeps the
+range of the last access through idle, which does no harm because BOOST is low until the next access
+has loaded RNG_Q again.
+
+Implementation
+--------------
+
+Johnson counter
+   The states are 000 (p5 and idle), 001 (p0), 011 (p1), 111 (p2), 110 (p3) and 100 (p4). READY is
+   the decode of 000. The counter and the flop ``write_run`` are clocked through a clock gate
+   enabled by CE or by any state other than 000.
+
+Capture registers
+   A, D, WE and RNG are loaded by a second clock gate enabled by READY and CE, which ticks only at e0.
+   Both gates are the kit's dlclkp (dlclkp_1 for the four counter flops, dlclkp_4 for the 22 capture
+   flops), instantiated in the RTL behind a small wrapper that simulates as a latch and an AND gate in
+   Icarus. We instantiate them rather than use Yosys's clock-gating pass so that each gate has exactly
+   the enable and drive that we chose.
+
+Mode bits
+   Reads are decoded from the captured WE and RNG. Writes use ``write_run``, which rises at e0 of a
+   write and is cleared at e5. The captured WE cannot be used for the write terms, because at e0 of a
+   read that follows a write it falls while the counter's first bit rises, and PCH_N and WDE would
+   pulse. At e0 every read term is held at 0 by the counter, so the captured bits may change there.
+
+Output drivers
+   The synthesis script puts a kit buffer on every control output. SAE gets buf_8 because its delay
+   adds to the read access time. PCH_N, PRE, BOOST, WDE, RNG_Q and WLE get buf_4 and READY gets buf_2.
+   A_Q and D_Q come straight from their flops.
+
+The synthesised netlist holds 53 cells with 975 transistors: 26 dfrtp_1 flops, two clock gates,
+eight output buffers and 17 logic cells. The script fails if any register lacks its reset or if any
+latch other than the clock gates appears.
+
+Building
+--------
+
+The three steps run from the project root and write into ``build/macro/``:
+
+.. code-block:: sh
+
+   TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys
+   python3 scripts/netlist_to_spice.py build/macro/enabis_sequencer.v build/macro/enabis_sequencer.spice
+   python3 scripts/make_macro.py build/macro/enabis_macro.spice
+
+The typer ties VPWR and VPB to VDD and VGND and VNB to VSS, puts a conb_1 tie cell on every
+constant, and stops with an error on any cell that is not in the kit's SPICE, any open pin, any
+assign that is not a plain connection, and any two ports that would share a net. It does not copy
+the kit cells into its output.
+
+``make_macro.py`` reads the port order of each block from its ``.subckt`` line in ``cells/`` and
+stops if a block lacks a port or has one that the macro does not know (extra VDD or VSS ports are
+accepted). The macro nets are named for probing from a testbench, for example ``v(xmacro.bl0)``,
+``v(xmacro.blb0)``, ``v(xmacro.wal0)``, ``v(xmacro.wl3)``, ``v(xmacro.pch_n)`` and
+``v(xmacro.d_q0)``. The sequencer draws its supply through ``Vmeter_seq`` (0 V), so a testbench
+can read its share as ``i(v.xmacro.vmeter_seq)``. The control lines carry wire estimates of 40 fF
+(200 um at 0.2 fF/um), as does RST_N to the sense amplifiers, WLE and A_Q carry 10 fF to the
+decoder, and D_Q bit i carries 0.2 fF/um times (20 + 12.5 (i + 0.5)) um.
+
+Measured figures
+----------------
+
+These come from a transient of the typed-out subcircuit alone, schematic, with 104 fF on each column
+line, 25 fF on each D_Q bit and the clock through 200 ohm. Delays run from the clock source crossing
+half of VDD to the line crossing half of VDD. Write energy is the supply charge of one write of
+0xA5C3 after idle, over the seven cycles from the falling edge before e0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt, 27 C, 1.80 V, 1.6 ns
+     - ss, 85 C, 1.62 V, 1.6 ns
+     - ss, 0 C, 1.30 V, 5.2 ns
+   * - Latest control edge after CLK (ns)
+     - 0.82
+     - 1.24
+     - 3.09
+   * - WLE rise after CLK (ns)
+     - 0.63
+     - 0.97
+     - 2.26
+   * - SAE rise after CLK, N read (ns)
+     - 0.82
+     - 1.24
+     - 3.09
+   * - D_Q rise after CLK (ns)
+     - 0.55
+     - 0.84
+     - 2.04
+   * - Write energy, loads included (pJ)
+     - 5.08
+     - 3.98
+     - 2.49
+   * - Idle energy a cycle (fJ)
+     - 24
+     - 20
+     - 12
+
+At tt the 5.08 pJ split into 1.41 pJ for the control-line loads and 0.65 pJ for the D_Q loads,
+which the energy budget books under the control lines and write drivers, and 3.0 pJ inside the
+sequencer: 0.77 pJ for the counter flops, 1.08 pJ for the capture flops, 0.68 pJ for the two clock
+gates, 0.28 pJ inside the output buffers and 0.21 pJ of logic. That is 0.7 pJ above the sequencer's
+share of the write energy budget (see :doc:`notes/sequencer_energy`).
+
+Every output settles inside its phase at ss, 0 C, 1.30 V, the latest edge coming 3.1 ns after the
+clock in a 5.2 ns cycle. D_Q and WDE leave the same edge, and D_Q crossed half of VDD 0.2 to 0.9 ns
+before WDE in every run of the sequencer alone (tt, both ss cases and ff, 85 C, 1.98 V).
+
+The whole macro was also run once at tt in N with the blocks of ``cells/``: a write of 0xA5C3 to
+row 5 and a read of it gave all 16 bits back. There the sequencer meter gave 5.6 pJ for the write
+with the real column loads, and D_Q15, on the longest wire, led WDE by only 0.07 ns. Should it fall
+behind at another corner, the write drivers of the far columns start on the previous data for a few
+tens of picoseconds in p0, which costs some charge but cannot write a cell, because every wordline is
+low and WAL is grounded in p0.

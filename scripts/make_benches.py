@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Types out the macro-level benches (pattern, read_access, energy, leakage) as ngspice decks."""
+import argparse
+import os
+
+ROWS = 16
+BITS = 16
+
+RESET_EDGES = 6          # rising edges with RST_N low after the supply ramp
+FIRST_EDGE = 8           # first edge that samples CE
+ACCESS_CYCLES = 6
+
+HEADER = """\
+.param tclk={rng>0.5?5.2e-9:1.6e-9}
+.param vsup={rng>0.5?vddl:vdd}
+.param tedge=100e-12
+.param rsrc=1000
+.csparam period={tclk}
+.csparam supply={vsup}
+
+* supply ramp, then reset held for the first edges
+VDD vdd 0 pwl(0 0 1n {rng > 0.5 ? vddl : vdd})
+VSS vss 0 0
+VCLK clk_src 0 pulse(0 {vsup} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+RCLK clk_src clk 200
+"""
+
+MACRO_PORTS = (["clk", "rst_n", "ce", "we", "rng"] + [f"a{i}" for i in range(4)]
+               + [f"d{i}" for i in range(BITS)] + [f"q{i}" for i in range(BITS)] + ["ready", "vdd", "vss"])
+
+
+def edge(n):
+    """Time of the 50 % point of rising clock edge n, in periods."""
+    return n + 0.5
+
+
+class Stimulus:
+    """Digital input waveforms, each changed a half period before the edge that samples it."""
+
+    def __init__(self):
+        self.levels = {name: [(0.0, 0)] for name in ["ce", "we", "rng"] + [f"a{i}" for i in range(4)]
+                       + [f"d{i}" for i in range(BITS)]}
+        self.accesses = []
+
+    def set(self, name, at, value):
+        times = self.levels[name]
+        if times[-1][1] != value:
+            times.append((at, value))
+
+    def access(self, number, write, row, word=0):
+        sample = FIRST_EDGE + ACCESS_CYCLES * number
+        change = sample                      # the falling edge before edge n is at n periods
+        self.set("ce", change, 1)
+        self.set("we", change, 1 if write else 0)
+        for bit in range(4):
+            self.set(f"a{bit}", change, (row >> bit) & 1)
+        if write:
+            for bit in range(BITS):
+                self.set(f"d{bit}", change, (word >> bit) & 1)
+        self.set("ce", change + 1, 0)
+        self.accesses.append((sample, write, row, word))
+
+    def sources(self):
+        lines = []
+        for name, changes in self.levels.items():
+            if name == "rng":
+                lines.append(f"VRNG rng_src 0 {{rng > 0.5 ? vsup : 0}}")
+                lines.append(f"RRNG rng_src rng {{rsrc}}")
+                continue
+            points = ["0 0"]
+            for at, value in changes[1:]:
+                before = 1 - value
+                points.append(f"{{{at:g}*tclk}} {{{before}*vsup}}")
+                points.append(f"{{{at:g}*tclk+tedge}} {{{value}*vsup}}")
+            lines.append(f"V{name.upper()} {name}_src 0 pwl({' '.join(points)})")
+            lines.append(f"R{name.upper()} {name}_src {name} {{rsrc}}")
+        return lines
+
+
+def reset_and_macro(stop_periods):
+    lines = [HEADER]
+    release = RESET_EDGES + 0.75
+    lines.append(f"VRST rst_src 0 pwl(0 0 {{{release:g}*tclk}} 0 {{{release:g}*tclk+tedge}} {{vsup}})")
+    lines.append("RRST rst_src rst_n {rsrc}")
+    lines.append("")
+    lines.append("* macro, each output loaded by a gate and its wire")
+    lines.append("XMACRO " + " ".join(MACRO_PORTS) + " enabis_macro")
+    for bit in range(BITS):
+        lines.append(f"XLOAD{bit} q{bit} vss vss vdd vdd qb{bit} sky130_fd_sc_hd__inv_2")
+        lines.append(f"CQ{bit} q{bit} vss 5f")
+    lines.append("XLOADR ready vss vss vdd vdd readyb sky130_fd_sc_hd__inv_2")
+    return lines
+
+
+def deck(title, body, control, stop_periods):
+    text = [title, ".include build/macro/enabis_macro.spice", ""]
+    text += body
+    # KLU: the sparse solver's factor time dominates on 25,000 equations
+    text += ["", ".option klu", f".tran 100p {{{stop_periods:g}*tclk}}", ".control"] + control + [".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def checkerboard(row, inverse=False):
+    word = 0
+    for bit in range(BITS):
+        if ((row + bit) % 2 == 1) != inverse:
+            word |= 1 << bit
+    return word
+
+
+def at(name, periods):
+    """Control lines that put a time, given in clock periods, into a vector."""
+    return f"let {name} = {periods:g}*period"
+
+
+def sample_time(sample):
+    # Q is held until the next read's sense enable, so it is sampled one edge into the next access.
+    return edge(sample + ACCESS_CYCLES + 1) - 0.25
+
+
+def pattern():
+    stimulus = Stimulus()
+    plan = [(True, row, checkerboard(row)) for row in range(ROWS)]
+    plan += [(False, row, checkerboard(row)) for row in range(ROWS)]
+    plan += [(True, row, checkerboard(row, True)) for row in (0, ROWS - 1)]
+    plan += [(False, row, checkerboard(row, True)) for row in (0, ROWS - 1)]
+    for number, (write, row, word) in enumerate(plan):
+        stimulus.access(number, write, row, word)
+    stop = stimulus.accesses[-1][0] + ACCESS_CYCLES + 2
+    body = reset_and_macro(stop) + [""] + stimulus.sources()
+    body.append(".save " + " ".join(f"v(q{bit})" for bit in range(BITS)))
+
+    control = ["run", "let right = 0", "let reset_high = 0"]
+    reset_check = edge(FIRST_EDGE) - 0.25
+    for bit in range(BITS):
+        control.append(at("t", reset_check))
+        control.append(f"meas tran r{bit} find v(q{bit}) at=$&t")
+        control.append(f"if r{bit} > supply/2")
+        control.append("  let reset_high = reset_high + 1")
+        control.append("end")
+    reads = [(sample, row, word) for sample, write, row, word in stimulus.accesses if not write]
+    for index, (sample, row, word) in enumerate(reads):
+        for bit in range(BITS):
+            expected = (word >> bit) & 1
+            control.append(at("t", sample_time(sample)))
+            control.append(f"meas tran s{index}_{bit} find v(q{bit}) at=$&t")
+            test = ">" if expected else "<"
+            control.append(f"if s{index}_{bit} {test} supply/2")
+            control.append("  let right = right + 1")
+            control.append("end")
+    control += [
+        "if reset_high > 0",
+        "  echo \"pattern: Q was not 0 after reset on $&reset_high bits, so no read counts\"",
+        "  let right = 0",
+        "end",
+        "echo \"reset_q_high = $&reset_high\"",
+        "echo \"bits_right = $&right\"",
+    ]
+    title = "* ENABIS pattern: checkerboard on 16 rows, inverse on rows 0 and 15 (typed out by scripts/make_benches.py)"
+    return deck(title, body, control, stop)
+
+
+def read_access():
+    stimulus = Stimulus()
+    plan = [(True, 5, 0xFFFF), (True, 10, 0x0000), (False, 5, 0xFFFF), (False, 10, 0x0000)]
+    for number, (write, row, word) in enumerate(plan):
+        stimulus.access(number, write, row, word)
+    stop = stimulus.accesses[-1][0] + ACCESS_CYCLES + 2
+    body = reset_and_macro(stop) + [""] + stimulus.sources()
+    body.append(".save v(xmacro.wl5) v(xmacro.wl10) " + " ".join(f"v(q{bit})" for bit in range(BITS)))
+    control = ["run", "let access = 0", "let half = supply/2"]
+    for (sample, write, row, word), direction in ((stimulus.accesses[2], "rise"), (stimulus.accesses[3], "fall")):
+        start = edge(sample) - 0.5
+        for bit in range(BITS):
+            name = f"t{row}_{bit}"
+            control.append(at("t", start))
+            control.append(f"meas tran {name} trig v(xmacro.wl{row}) val=$&half rise=1 td=$&t"
+                           f" targ v(q{bit}) val=$&half {direction}=1 td=$&t")
+            control += [f"if {name} > access", f"  let access = {name}", "end"]
+    control += ["let access_ns = access*1e9", "echo \"access = $&access_ns\""]
+    title = "* ENABIS read access: write rows 5 and 10, read both, wordline rise to latched Q (typed out by scripts/make_benches.py)"
+    return deck(title, body, control, stop)
+
+
+def energy():
+    stimulus = Stimulus()
+    stimulus.access(2, True, 7, 0xA5C3)
+    sample = stimulus.accesses[0][0]
+    stop = sample + ACCESS_CYCLES + 3
+    body = reset_and_macro(stop) + [""] + stimulus.sources()
+    body.append(".save i(vdd) i(v.xmacro.vmeter_seq)")
+    start, end = edge(sample) - 0.5, edge(sample + ACCESS_CYCLES + 1) - 0.5
+    control = [
+        "run",
+        at("t1", start), at("t2", end),
+        "meas tran q_total integ i(vdd) from=$&t1 to=$&t2",
+        "meas tran q_seq integ i(v.xmacro.vmeter_seq) from=$&t1 to=$&t2",
+        "let write_energy = -q_total*supply*1e12",
+        "let sequencer_energy = q_seq*supply*1e12",
+        "let array_energy = write_energy - sequencer_energy",
+        "echo \"write_energy = $&write_energy\"",
+        "echo \"array_energy = $&array_energy\"",
+        "echo \"sequencer_energy = $&sequencer_energy\"",
+    ]
+    title = "* ENABIS write energy: one 16-bit write and its precharge after idle (typed out by scripts/make_benches.py)"
+    return deck(title, body, control, stop)
+
+
+def leakage():
+    stimulus = Stimulus()
+    stimulus.access(0, True, 0, checkerboard(0))
+    stimulus.access(1, True, ROWS - 1, checkerboard(ROWS - 1))
+    last = stimulus.accesses[-1][0]
+    idle = last + ACCESS_CYCLES + 2
+    stop = idle + 40
+    body = reset_and_macro(stop)
+    points = ["0 0"]
+    for n in range(idle):
+        points += [f"{{{n + 0.5:g}*tclk}} 0", f"{{{n + 0.5:g}*tclk+tedge}} {{vsup}}",
+                   f"{{{n + 1:g}*tclk}} {{vsup}}", f"{{{n + 1:g}*tclk+tedge}} 0"]
+    body[0] = body[0].replace(
+        "VCLK clk_src 0 pulse(0 {vsup} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})",
+        "* the clock stops low after the last write\nVCLK clk_src 0 pwl(" + " ".join(points) + ")")
+    body += [""] + stimulus.sources()
+    body.append(".save i(vdd)")
+    control = [
+        "run",
+        at("t1", stop - 15), at("t2", stop),
+        "meas tran i_idle avg i(vdd) from=$&t1 to=$&t2",
+        "let leakage_per_bit = -i_idle/256*1e9",
+        "echo \"leakage_per_bit = $&leakage_per_bit\"",
+    ]
+    title = "* ENABIS standby leakage: idle macro after two writes, clock stopped (typed out by scripts/make_benches.py)"
+    return deck(title, body, control, stop)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches")
+    args = parser.parse_args()
+    for name, build in (("pattern", pattern), ("read_access", read_access), ("energy", energy), ("leakage", leakage)):
+        with open(os.path.join(args.out, name + ".sp"), "w") as handle:
+            handle.write(build())
+
+
+if __name__ == "__main__":
+    main()
