@@ -38,7 +38,8 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
      - The sequencer drives the bitlines at p0 while WAL is grounded, and raises PRE and BOOST at p1.
        VSS shields on both sides of WAL in the drawn column.
      - Bench ``assist`` at every corner in both ranges, writing both values (rows vwal,
-       stress_idle). The shields come with the drawn column (not built yet).
+       stress_idle); vwal is 0.025 VDD at worst (fs, L). The shields come with the drawn column
+       (not built yet).
    * - R4
      - blocks
      - stress_idle at ff, 1.98 V: channel charge from precharge release and wordline coupling lift a
@@ -82,7 +83,8 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
      - blocks
      - 31 free-running flops make the write 9.3 to 10.7 pJ against 8 pJ.
      - Johnson counter for the phases, clock-gated capture registers.
-     - Row write_energy; the ``energy`` bench prints array and sequencer energy apart.
+     - Row write_energy; the ``energy`` bench prints array and sequencer energy apart. It misses on
+       the schematic: 11.96 pJ at tt, 1.8 V (array 7.67 pJ, sequencer 4.28 pJ), pending.
    * - R10
      - risks
      - Reset leaves the capture registers and Q unknown.
@@ -107,7 +109,8 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
      - The sequencer's kit cells make a pattern run far longer than CI allows.
      - A 20 ns slice at ss in L is timed before the first pattern run; budgets of 10 and 20 CPU
        minutes for N and L pattern runs.
-     - Slice and run times recorded in the README.
+     - Slice and run times recorded in the README. The budgets are missed (12 to 14 CPU minutes for
+       an N run, 26 or more for an L run) and stand in the pending list.
 
 Second review
 -------------

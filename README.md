@@ -54,7 +54,40 @@ doc/cell_record.rst.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet) and was printed by the CI
+sign-off run, `signoff run signoff/enabis.toml` from `make check`, unless the row names another run.
+Margin rows take 30 fixed-seed mismatch samples at each corner, read_mismatch and write_mismatch 20.
+
+| Row | Limit | Result | Bench, corner and range |
+|---|---|---|---|
+| pattern_typical | 288 bits | 288 in N and L | pattern, tt, 27 C |
+| pattern | 288 bits at every corner | PATTERN_ALL | pattern, tt ss ff sf fs, both ranges |
+| read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C) | snm, 1.30 V, five corners, 0 and 85 C |
+| write margin N, mean - 4 sigma | >= 100 mV | 185 mV (lowest mean 320.5 mV at sf, highest sigma 34.0 mV at tt) | write_margin, 1.62 V, 0 C, five corners |
+| write margin L, mean - 4 sigma | >= 100 mV | 312 mV (lowest mean 397.9 mV at ss, highest sigma 21.4 mV at ss) | write_margin, 1.30 V, 0 C, five corners |
+| vwal | <= 0.03 VDD | 0.0249 VDD worst (fs, L) | assist, five corners, both ranges |
+| stress_write | <= 2.3 V | 2.268 V worst (ff, N) | assist |
+| stress_idle | <= 1.98 V | **2.179 V at ff and 2.075 V at tt in N, missed**; 1.965 V at ss in N, 1.70 V worst in L | assist |
+| read_access | <= 4.0 ns | 3.87 ns | read_access, ss, 85 C, 1.62 V |
+| read_access_low (stretch) | <= 6.0 ns | **6.15 ns, missed** | read_access, ss, 0 C, 1.30 V |
+| read_mismatch | 4 of 4 reads | 4 in every sample; smallest split 193 mV in N and 68.5 mV in L | read_margin, ss, 0 C |
+| write_mismatch (project row) | 4 of 4 writes | 4 in every sample | read_margin, ss and sf, 0 C, both ranges |
+| write_energy | <= 8 pJ | **11.96 pJ, missed** (array 7.67 pJ, sequencer 4.28 pJ) | energy, tt, 1.8 V |
+| standby_leakage (stretch) | <= 2 nA a bit | **7.44 nA, missed** | leakage, ff, 85 C, 1.98 V |
+| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.6 mV in N, 5.9 mV in L | sense_offset, tt |
+
+The cell's read current and write floor are in doc/cell_record.rst. What misses, and every part not built yet
+(the model, the logic bench, the flow, the drawn column, the planted faults, the datasheet and the
+crossing runs), stands in `signoff/pending`.
+
+### Simulation time
+
+A 20 ns slice of the macro at ss in L, timed before the first pattern run, took 58 CPU seconds
+(20 s of it netlist expansion) with ngspice's default solver and 40 s for 30 ns with KLU, which the
+macro benches now use. A pattern run in N takes 12 to 14 CPU minutes and one in L 26 to RUN_L_MAX
+minutes, against budgets of 10 and 20, so both are over budget. The slowest run of the CI sign-off
+was SLOWEST, and CI took CI_WALL on 8 cores against the 45-minute budget. Each macro run holds about
+2.8 GB, so `make check` runs signoff with six jobs at most.
 
 ## Running it
 
