@@ -60,7 +60,7 @@ Margin rows take 30 fixed-seed mismatch samples at each corner, read_mismatch an
 
 | Row | Limit | Result | Bench, corner and range |
 |---|---|---|---|
-| pattern_typical | 288 bits | 288 in N (also alone: `make sim RNG=N CORNER=tt`, 14.2 CPU minutes); L still running, as below | pattern, tt, 27 C |
+| pattern_typical | 288 bits | 288 in N (also alone: `signoff sim signoff/enabis.toml pattern --corner tt --at rng=0`, 14.2 CPU minutes); L still running, as below | pattern, tt, 27 C |
 | pattern | 288 bits at every corner | 288 in N at all five corners and in L at ss and sf; the L runs at tt, ff and fs had not finished after 68 CPU minutes when this table was written | pattern, tt ss ff sf fs, both ranges |
 | read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C) | snm, 1.30 V, five corners, 0 and 85 C |
 | write margin N, mean - 4 sigma | >= 100 mV | 185 mV (lowest mean 320.5 mV at sf, highest sigma 34.0 mV at tt) | write_margin, 1.62 V, 0 C, five corners |
