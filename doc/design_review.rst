@@ -110,8 +110,10 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
      - A 20 ns slice at ss in L is timed before the first pattern run; budgets of 10 and 20 CPU
        minutes for N and L pattern runs.
      - Slice and run times recorded in the README. The budgets are missed (12 to 14 CPU minutes for
-       an N run, 23 to 26 for an L run at ss and sf and more than 84 at tt, ff and fs) and stand in
-       the pending list.
+       an N run, 23 to 26 for an L run at ss and sf) and stand in the pending list. The L runs at
+       tt, ff and fs stall in the first write's boost phase (found by slices at ff; the device is
+       not found yet) and reach the bench's 40-minute run limit, so pattern and pattern_typical
+       are pending.
 
 Second review
 -------------

@@ -60,8 +60,8 @@ Margin rows take 30 fixed-seed mismatch samples at each corner, read_mismatch an
 
 | Row | Limit | Result | Bench, corner and range |
 |---|---|---|---|
-| pattern_typical | 288 bits | 288 in N (also alone: `signoff sim signoff/enabis.toml pattern --corner tt --at rng=0`, 14.2 CPU minutes); L still running, as below | pattern, tt, 27 C |
-| pattern | 288 bits at every corner | 288 in N at all five corners and in L at ss and sf; the L runs at tt, ff and fs had not finished after 68 CPU minutes when this table was written | pattern, tt ss ff sf fs, both ranges |
+| pattern_typical | 288 bits | 288 in N (also alone: `signoff sim signoff/enabis.toml pattern --corner tt --at rng=0`, 14.2 CPU minutes); **L does not end inside the run limit, missed** (see Simulation time) | pattern, tt, 27 C |
+| pattern | 288 bits at every corner | 288 in N at all five corners and in L at ss and sf (CI sign-off run of the circuits as they stand); **the L runs at tt, ff and fs do not end inside the run limit, missed** | pattern, tt ss ff sf fs, both ranges |
 | read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C) | snm, 1.30 V, five corners, 0 and 85 C |
 | write margin N, mean - 4 sigma | >= 100 mV | 185 mV (lowest mean 320.5 mV at sf, highest sigma 34.0 mV at tt) | write_margin, 1.62 V, 0 C, five corners |
 | write margin L, mean - 4 sigma | >= 100 mV | 312 mV (lowest mean 397.9 mV at ss, highest sigma 21.4 mV at ss) | write_margin, 1.30 V, 0 C, five corners |
@@ -84,12 +84,14 @@ crossing runs), stands in `signoff/pending`.
 
 A 20 ns slice of the macro at ss in L, timed before the first pattern run, took 58 CPU seconds
 (20 s of it netlist expansion) with ngspice's default solver and 40 s for 30 ns with KLU, which the
-macro benches now use. A pattern run in N takes 12 to 14 CPU minutes, and one in L 23 to 26 at the cold corners (ss, sf)
-but more than 68 at tt, ff and fs, against budgets of 10 and 20. A scratch run of the first 80 ns in
-L gave 1,015 time points and 74 s of analysis at ss, where the 100 ps step limit sets the pace, and
-had not finished after 4 minutes at ff, so something at the hot corners in L holds the time step
-down; it is not found yet. The slowest run of the CI sign-off is the L pattern at tt or ff, and CI
-takes well over its 45-minute budget (the last whole run had passed 68 minutes on 8 cores). Each macro run holds about
+macro benches now use. A pattern run in N takes 12 to 14 CPU minutes, and one in L 23 to 26 at the cold corners (ss, sf),
+against budgets of 10 and 20. The L runs at tt, ff and fs stall. Slices of the pattern deck at ff in
+L show the step held at 100 ps up to 53.77 ns and then cut to 1e-14 s and below by Newton failures,
+in the boost phase of the first write with WAL floating at -0.458 V: 54 ns took 56 CPU minutes
+(doc/notes/macro_run_time.rst; the device that fails to converge is not found yet). The pattern
+bench has a 40-minute run limit so that the stalled runs fail inside CI's time; they stand in the
+pending list under pattern and pattern_typical. CI takes well over its 45-minute budget: the run before this limit was set
+reached CI's own 120-minute limit, held up by these runs. Each macro run holds about
 2.8 GB, so `make check` runs signoff with six jobs at most.
 
 ## Running it
