@@ -22,15 +22,15 @@ Cause
    current does not converge is not found yet. Options tried on a 55 ns slice, one at a time
    (rshunt=1e12, method=gear, itl4=50, gmin=1e-15), had none of them reached 55 ns after 12 CPU
    minutes, so none cures it. Nor did a copy without the WAL well diode (pw2dn) after 4 CPU
-   minutes, so that diode is not the cause. The cold corners, with less leakage onto WAL, do not stall; the L
-   runs at tt and fs were not sliced.
+   minutes, so that diode is not the cause. The L runs at ss and sf (0 C) do not stall; why the
+   temperature matters is not shown. The L runs at tt and fs were not sliced.
 
 Fix
    Not fixed. The pattern bench has a 40-minute run limit, so the stalled runs fail in CI instead
    of holding it past its time, and the pattern and pattern_typical rows stand in the pending
    list. Next: print the device currents into WAL over 53.7 to 53.8 ns and look for the one whose
-   derivative jumps (the pre-bias NMOS with its source and body on WAL, the
-   cells' PMOS gates and the level-shift NMOS).
+   derivative jumps (the pre-bias NMOS with its source and body on WAL, the cells' PMOS gates
+   and the level-shift NMOS).
 
 The runs
    The CI sign-off runs of the pattern bench, and slices of the pattern deck at ff in L: cut at
