@@ -1,5 +1,5 @@
 * ENABIS write energy: one 16-bit write and its precharge after idle (typed out by scripts/make_benches.py)
-.include build/macro/enabis_macro.spice
+.include build/macro/enabis_macro_metered.spice
 
 .param tclk={rng>0.5?5.2e-9:1.6e-9}
 .param vsup={rng>0.5?vddl:vdd}
@@ -102,7 +102,7 @@ RD15 d15_src d15 {rsrc}
 .save i(vdd) i(v.xmacro.vmeter_seq)
 
 .option klu
-.tran 100p {29*tclk}
+.tran 100p {29*tclk} 0 {rng > 0.5 ? 2.5e-10 : 1e-10}
 .control
 run
 let t1 = 20*period

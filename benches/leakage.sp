@@ -103,7 +103,7 @@ RD15 d15_src d15 {rsrc}
 .save i(vdd)
 
 .option klu
-.tran 100p {62*tclk}
+.tran 100p {62*tclk} 0 {rng > 0.5 ? 2.5e-10 : 1e-10}
 .control
 run
 let t1 = 47*period

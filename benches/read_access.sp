@@ -102,7 +102,7 @@ RD15 d15_src d15 {rsrc}
 .save v(xmacro.wl5) v(xmacro.wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 .option klu
-.tran 100p {34*tclk}
+.tran 100p {34*tclk} 0 {rng > 0.5 ? 2.5e-10 : 1e-10}
 .control
 run
 let access = 0

@@ -92,11 +92,13 @@ def reset_and_macro(stop_periods):
     return lines
 
 
-def deck(title, body, control, stop_periods):
-    text = [title, ".include build/macro/enabis_macro.spice", ""]
+def deck(title, body, control, stop_periods, macro="build/macro/enabis_macro.spice"):
+    text = [title, f".include {macro}", ""]
     text += body
     # KLU: the sparse solver's factor time dominates on 25,000 equations
-    text += ["", ".option klu", f".tran 100p {{{stop_periods:g}*tclk}}", ".control"] + control + [".endc", ".end", ""]
+    # The step ceiling is 250 ps in L, where most of each 5.2 ns phase is quiet, and 100 ps in N.
+    text += ["", ".option klu", f".tran 100p {{{stop_periods:g}*tclk}} 0 {{rng > 0.5 ? 2.5e-10 : 1e-10}}",
+             ".control"] + control + [".endc", ".end", ""]
     return "\n".join(text)
 
 
@@ -203,7 +205,8 @@ def energy():
         "echo \"sequencer_energy = $&sequencer_energy\"",
     ]
     title = "* ENABIS write energy: one 16-bit write and its precharge after idle (typed out by scripts/make_benches.py)"
-    return deck(title, body, control, stop)
+    # the macro's copy with a meter on the sequencer's supply, so the product netlist carries none
+    return deck(title, body, control, stop, macro="build/macro/enabis_macro_metered.spice")
 
 
 def leakage():

@@ -67,7 +67,7 @@ def capacitor(name, node, length):
     return f"C{name} {node} VSS {farads:g}f"
 
 
-def macro(cells):
+def macro(cells, sequencer_meter=False):
     blocks = {block: read_ports(cells, block) for block in BLOCK_PORTS}
     data = [f"D{bit}" for bit in range(BITS)]
     outputs = [f"Q{bit}" for bit in range(BITS)]
@@ -84,11 +84,15 @@ def macro(cells):
         ".subckt enabis_macro " + " ".join(ports),
         "",
         "* sequencer",
-        "* Vmeter_seq carries only the sequencer's supply current, so the energy testbench can "
-        "split it from the array's.",
-        "Vmeter_seq VDD vdd_seq 0",
+    ]
+    sequencer_supply = "VDD"
+    if sequencer_meter:
+        lines.append("* the energy testbench's copy: Vmeter_seq carries the sequencer's supply current alone")
+        lines.append("Vmeter_seq VDD vdd_seq 0")
+        sequencer_supply = "vdd_seq"
+    lines += [
         "Xsequencer CLK RST_N CE WE RNG " + " ".join(address + data) + " READY "
-        + " ".join(address_q + data_q) + " wle pch_n pre boost rng_q wde sae vdd_seq VSS enabis_sequencer",
+        + " ".join(address_q + data_q) + f" wle pch_n pre boost rng_q wde sae {sequencer_supply} VSS enabis_sequencer",
         "",
         "* row decoder",
         instance("decoder", "enabis_decoder", blocks["enabis_decoder"],
@@ -128,9 +132,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="netlist to write, e.g. build/macro/enabis_macro.spice")
     parser.add_argument("--cells", default="cells", help="folder of the block subcircuits, read for port orders")
+    parser.add_argument("--sequencer-meter", action="store_true",
+                        help="put a 0 V meter on the sequencer's supply (the energy testbench's copy)")
     args = parser.parse_args()
     try:
-        text = macro(args.cells)
+        text = macro(args.cells, args.sequencer_meter)
     except BlockError as error:
         print(f"make_macro: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,14 @@ class PatternDeckTest(unittest.TestCase):
         self.assertAlmostEqual(make_benches.edge(sample) - sample, 0.5)
 
 
+class StepCeilingTest(unittest.TestCase):
+    def test_ceiling_is_wider_in_l_only(self):
+        for build in (make_benches.pattern, make_benches.read_access, make_benches.energy, make_benches.leakage):
+            line = re.search(r"(?m)^\.tran .*$", build()).group(0)
+            self.assertTrue(line.startswith(".tran 100p "), line)
+            self.assertTrue(line.endswith(" 0 {rng > 0.5 ? 2.5e-10 : 1e-10}"), line)
+
+
 class AccessDeckTest(unittest.TestCase):
     def test_access_runs_from_wordline_to_q_in_both_directions(self):
         deck = make_benches.read_access()

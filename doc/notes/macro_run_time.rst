@@ -1,39 +1,48 @@
-Macro: pattern runs in L at the hot corners
-===========================================
+Macro: pattern runs in L stalled at the hot corners
+===================================================
 
 Symptom
-   The L pattern runs at tt (27 C), ff (85 C) and fs (85 C) do not end inside CI's time. With a
-   110-minute run limit the landing CI reached its own 120-minute limit. The L runs at ss and sf
-   (0 C) take 23 to 26 CPU minutes and the N runs 12 to 14 at every corner.
+   The L pattern runs at tt (27 C), ff (85 C) and fs (85 C) did not end inside CI's time. At ff,
+   85 C, 1.50 V the step stayed at its 100 ps ceiling up to 53.77 ns and then fell to 1e-14 s and
+   below, with some 26 Newton iterations a point, in p1 of the first write (PRE and BOOST high,
+   every WAL floating at -0.458 V). 54 ns of the pattern took 56 CPU minutes. No node moved fast,
+   so the step was cut by Newton failures, not by the truncation error. The L runs at ss and sf
+   (0 C) took 23 to 26 CPU minutes and did not stall.
 
 Cause
-   Found in part. Slices of the pattern deck at ff, 85 C, 1.50 V in L, saving every node:
+   The WAL well diode of each supplier. The kit's pw2dn card gives rs = 900e-12, which ngspice
+   divides by the instance's area (14 um2 here), so every diode holds 64 pOhm in series, an
+   internal conductance of about 1.6e10 S. Its current balance is then lost to rounding. An
+   operating point of the diode alone at ff, 85 C, with its anode at -0.45 V and its cathode at
+   1.50 V, shows 0 A at the anode against 2.32 pA from the same card without rs, while the junction
+   capacitance is 5.72 fF in both. With the well reverse biased by 1.9 V in L and the diode
+   leakage rising with temperature, the 16 diodes on WAL break Newton in the boost phase at 27
+   and 85 C. An earlier trial on a copy without the diode was stopped after 4 CPU minutes, before
+   the stall point, so it could not show this.
 
-   * 0 to 42 ns (supply ramp, reset, first capture): 543 points, 48 CPU s, step limited by the
-     100 ps maximum.
-   * 0 to 54 ns: 9,506 points, 56 CPU minutes, 328,051 Newton iterations. Up to 53.77 ns the step
-     is still 100 ps. From there it falls to 1e-14 s and below and grows back by doubling only to
-     be cut again, with some 26 iterations a point.
-
-   At 53.8 ns the macro is in p1 of the first write: PRE and BOOST are high, the wordline is not
-   up yet, and every WAL is floating at -0.458 V, rising 1.4 mV a nanosecond on leakage. No node
-   moves fast: WAL, the cells' P and storage nodes (0.4 to 0.5 mV) and the bitlines (0.1 mV) are
-   all smooth, so the step is cut by Newton failures, not by the truncation error. The device whose
-   current does not converge is not found yet. Options tried on a 55 ns slice, one at a time
-   (rshunt=1e12, method=gear, itl4=50, gmin=1e-15), had none of them reached 55 ns after 12 CPU
-   minutes, so none cures it. Nor did a copy without the WAL well diode (pw2dn) after 4 CPU
-   minutes, so that diode is not the cause. The L runs at ss and sf (0 C) do not stall; why the
-   temperature matters is not shown. The L runs at tt and fs were not sliced.
+   The slice that names the failing unknown (``.tran 100p 60n 0 10m`` in place of the bench's
+   ``.tran``, so that a collapsing step aborts at once) named vss#branch, then vdd#branch once VSS
+   was tied to node 0, then the columns' ground meter once each block had its own 0 V meter.
+   With one column in place of sixteen, or without rs, the 60 ns slice ran at 3.7 to 4.9
+   iterations a point.
 
 Fix
-   Not fixed. The pattern bench has a 40-minute run limit, so the stalled runs fail in CI instead
-   of holding it past its time, and the pattern and pattern_typical rows stand in the pending
-   list. Next: print the device currents into WAL over 53.7 to 53.8 ns and look for the one whose
-   derivative jumps (the pre-bias NMOS with its source and body on WAL, the cells' PMOS gates
-   and the level-shift NMOS).
+   enabis_supplier carries its own copy of the kit's card (from
+   libs.tech/combined/continuous/models_diodes.spice) with rs = 0, as the kit's own
+   pw2dn_noresistor card has it, and every other term unchanged. The capacitance and the
+   reverse current of the diode alone are those above. The L pattern at tt, 27 C, 1.40 V now
+   reads 288 of 288 bits with Q at 0 after reset, in 21.5 CPU minutes
+   (``signoff sim signoff/enabis.toml pattern --corner tt --at rng=1``, schematic). When the
+   column is drawn, what Magic writes for the deep n-well must get the same treatment.
+
+Time-step ceiling
+   The macro benches keep ``.tran 100p``. The L pattern at tt with ceilings of 250 ps and 500 ps
+   (ngspice alone, one thread) took 9,864 and 8,724 time points, where a 100 ps ceiling alone sets at least 11,750, and its
+   transient analysis 961 and 900 CPU s, so the ceiling buys at most 10 % of an L run: most
+   points are placed by the truncation error at the clock and control edges, not by the
+   ceiling. Both read 288 of 288 bits. The set-up time above was the larger share.
 
 The runs
-   The CI sign-off runs of the pattern bench, and slices of the pattern deck at ff in L: cut at
-   30, 42, 52 and 62 ns and run by ``signoff sim`` on a copy of ``signoff/enabis.toml`` with a
-   slice bench (the 62 ns slice reached signoff's 30-minute limit), and cut at 54 and 55 ns and run
-   by ngspice alone on the deck that signoff wrote.
+   The pattern deck that ``signoff sim`` writes at tt and ff in L, run by ngspice alone in a
+   scratch folder with ``set num_threads=1`` and ``rusage all``, whole with ``.tran 100p {226*tclk} 0 250p`` and
+   ``0 500p``. The diode alone at ff, 85 C in a small deck comparing the kit's card with the copy.
