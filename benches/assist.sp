@@ -14,52 +14,53 @@ VDD vdd 0 pwl(0 0 1n {rng > 0.5 ? vddl : vdd})
 * control sources, each through a kit buffer
 * Access p0 edges: an assisted write of 0 into every row at 2, so that no cell starts from its
 * metastable point, then writes at 8 (row 0, D = 1), 14 (row 15, D = 1), 32 (row 0, D = 0) and
-* 38 (row 15, D = 0), reads at 20, 26, 44 and 50, standby from 56. In L every read event after
-* the wordline rise comes one phase earlier, set by early.
+* 38 (row 15, D = 0), reads at 20, 26, 44 and 50, standby from 56. A write returns its bitlines
+* at p3 under the wordline and releases WAL at p5. In L every read event comes one phase earlier,
+* set by early.
 VRST_N rst_n_src 0 pwl(0 0 {2*tclk} 0 {2*tclk+tedge} {vsup})
 VPCH_N pch_n_src 0 pwl(0 0
-+ {2*tclk} 0 {2*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
-+ {8*tclk} 0 {8*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
-+ {14*tclk} 0 {14*tclk+tedge} {vsup} {19*tclk} {vsup} {19*tclk+tedge} 0
++ {2*tclk} 0 {2*tclk+tedge} {vsup} {5*tclk} {vsup} {5*tclk+tedge} 0
++ {8*tclk} 0 {8*tclk+tedge} {vsup} {11*tclk} {vsup} {11*tclk+tedge} 0
++ {14*tclk} 0 {14*tclk+tedge} {vsup} {17*tclk} {vsup} {17*tclk+tedge} 0
 + {(22-early)*tclk} 0 {(22-early)*tclk+tedge} {vsup} {25*tclk} {vsup} {25*tclk+tedge} 0
 + {(28-early)*tclk} 0 {(28-early)*tclk+tedge} {vsup} {31*tclk} {vsup} {31*tclk+tedge} 0
-+ {32*tclk} 0 {32*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
-+ {38*tclk} 0 {38*tclk+tedge} {vsup} {43*tclk} {vsup} {43*tclk+tedge} 0
++ {32*tclk} 0 {32*tclk+tedge} {vsup} {35*tclk} {vsup} {35*tclk+tedge} 0
++ {38*tclk} 0 {38*tclk+tedge} {vsup} {41*tclk} {vsup} {41*tclk+tedge} 0
 + {(46-early)*tclk} 0 {(46-early)*tclk+tedge} {vsup} {49*tclk} {vsup} {49*tclk+tedge} 0
 + {(52-early)*tclk} 0 {(52-early)*tclk+tedge} {vsup} {55*tclk} {vsup} {55*tclk+tedge} 0)
 VWDE wde_src 0 pwl(0 0
-+ {2*tclk} 0 {2*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
-+ {8*tclk} 0 {8*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
-+ {14*tclk} 0 {14*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
-+ {32*tclk} 0 {32*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
-+ {38*tclk} 0 {38*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0)
++ {2*tclk} 0 {2*tclk+tedge} {vsup} {5*tclk} {vsup} {5*tclk+tedge} 0
++ {8*tclk} 0 {8*tclk+tedge} {vsup} {11*tclk} {vsup} {11*tclk+tedge} 0
++ {14*tclk} 0 {14*tclk+tedge} {vsup} {17*tclk} {vsup} {17*tclk+tedge} 0
++ {32*tclk} 0 {32*tclk+tedge} {vsup} {35*tclk} {vsup} {35*tclk+tedge} 0
++ {38*tclk} 0 {38*tclk+tedge} {vsup} {41*tclk} {vsup} {41*tclk+tedge} 0)
 VD d_src 0 pwl(0 0
 + {8*tclk} 0 {8*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0)
 VPRE pre_src 0 pwl(0 0
-+ {3*tclk} 0 {3*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
-+ {9*tclk} 0 {9*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
-+ {15*tclk} 0 {15*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
-+ {33*tclk} 0 {33*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
-+ {39*tclk} 0 {39*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0)
++ {3*tclk} 0 {3*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
++ {9*tclk} 0 {9*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
++ {15*tclk} 0 {15*tclk+tedge} {vsup} {19*tclk} {vsup} {19*tclk+tedge} 0
++ {33*tclk} 0 {33*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
++ {39*tclk} 0 {39*tclk+tedge} {vsup} {43*tclk} {vsup} {43*tclk+tedge} 0)
 VBOOST boost_src 0 pwl(0 0
-+ {3*tclk} 0 {3*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
-+ {9*tclk} 0 {9*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
-+ {15*tclk} 0 {15*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
-+ {33*tclk} 0 {33*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
-+ {39*tclk} 0 {39*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0)
++ {3*tclk} 0 {3*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
++ {9*tclk} 0 {9*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
++ {15*tclk} 0 {15*tclk+tedge} {vsup} {19*tclk} {vsup} {19*tclk+tedge} 0
++ {33*tclk} 0 {33*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
++ {39*tclk} 0 {39*tclk+tedge} {vsup} {43*tclk} {vsup} {43*tclk+tedge} 0)
 VWL0 wl0_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {5*tclk} {vsup} {5*tclk+tedge} 0
-+ {10*tclk} 0 {10*tclk+tedge} {vsup} {11*tclk} {vsup} {11*tclk+tedge} 0
-+ {21*tclk} 0 {21*tclk+tedge} {vsup} {(24-early)*tclk} {vsup} {(24-early)*tclk+tedge} 0
-+ {34*tclk} 0 {34*tclk+tedge} {vsup} {35*tclk} {vsup} {35*tclk+tedge} 0
-+ {45*tclk} 0 {45*tclk+tedge} {vsup} {(48-early)*tclk} {vsup} {(48-early)*tclk+tedge} 0)
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
++ {10*tclk} 0 {10*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
++ {(22-early)*tclk} 0 {(22-early)*tclk+tedge} {vsup} {(24-early)*tclk} {vsup} {(24-early)*tclk+tedge} 0
++ {34*tclk} 0 {34*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
++ {(46-early)*tclk} 0 {(46-early)*tclk+tedge} {vsup} {(48-early)*tclk} {vsup} {(48-early)*tclk+tedge} 0)
 VWL15 wl15_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {5*tclk} {vsup} {5*tclk+tedge} 0
-+ {16*tclk} 0 {16*tclk+tedge} {vsup} {17*tclk} {vsup} {17*tclk+tedge} 0
-+ {27*tclk} 0 {27*tclk+tedge} {vsup} {(30-early)*tclk} {vsup} {(30-early)*tclk+tedge} 0
-+ {40*tclk} 0 {40*tclk+tedge} {vsup} {41*tclk} {vsup} {41*tclk+tedge} 0
-+ {51*tclk} 0 {51*tclk+tedge} {vsup} {(54-early)*tclk} {vsup} {(54-early)*tclk+tedge} 0)
-VIDLE idle_src 0 pwl(0 0 {4*tclk} 0 {4*tclk+tedge} {vsup} {5*tclk} {vsup} {5*tclk+tedge} 0)
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
++ {16*tclk} 0 {16*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
++ {(28-early)*tclk} 0 {(28-early)*tclk+tedge} {vsup} {(30-early)*tclk} {vsup} {(30-early)*tclk+tedge} 0
++ {40*tclk} 0 {40*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0
++ {(52-early)*tclk} 0 {(52-early)*tclk+tedge} {vsup} {(54-early)*tclk} {vsup} {(54-early)*tclk+tedge} 0)
+VIDLE idle_src 0 pwl(0 0 {4*tclk} 0 {4*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0)
 VSAE sae_src 0 pwl(0 0
 + {(23-early)*tclk} 0 {(23-early)*tclk+tedge} {vsup} {(25-early)*tclk} {vsup} {(25-early)*tclk+tedge} 0
 + {(29-early)*tclk} 0 {(29-early)*tclk+tedge} {vsup} {(31-early)*tclk} {vsup} {(31-early)*tclk+tedge} 0
@@ -67,14 +68,15 @@ VSAE sae_src 0 pwl(0 0
 + {(53-early)*tclk} 0 {(53-early)*tclk+tedge} {vsup} {(55-early)*tclk} {vsup} {(55-early)*tclk+tedge} 0)
 VRNG rng_src 0 pwl(0 0 1n {rng > 0.5 ? vddl : 0})
 
+* WDE on buf_2 and SAE on buf_8, as the sequencer drives them
 XBRST_N rst_n_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_4
 XBPCH_N pch_n_src 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_4
-XBWDE wde_src 0 0 vdd vdd wde sky130_fd_sc_hd__buf_4
+XBWDE wde_src 0 0 vdd vdd wde sky130_fd_sc_hd__buf_2
 XBD d_src 0 0 vdd vdd d sky130_fd_sc_hd__buf_4
 XBPRE pre_src 0 0 vdd vdd pre sky130_fd_sc_hd__buf_4
 XBBOOST boost_src 0 0 vdd vdd boost sky130_fd_sc_hd__buf_4
 XBRNG rng_src 0 0 vdd vdd rng_q sky130_fd_sc_hd__buf_4
-XBSAE sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
+XBSAE sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8
 XBWL0 wl0_src 0 0 vdd vdd wl0 sky130_fd_sc_hd__buf_4
 XBWL15 wl15_src 0 0 vdd vdd wl15 sky130_fd_sc_hd__buf_4
 XBIDLE idle_src 0 0 vdd vdd wl_idle sky130_fd_sc_hd__buf_4
@@ -83,6 +85,15 @@ XBIDLE idle_src 0 0 vdd vdd wl_idle sky130_fd_sc_hd__buf_4
 * gates of the other 15 columns at 2.5 fF each
 CWL0 wl0 0 58f
 CWL15 wl15 0 58f
+
+* the other 15 columns on the control lines, as in the macro: 40 fF of wire plus their gates
+* (PCH_N 1.6 fF, WDE 6.7 fF, SAE 9.5 fF, PRE 3.0 fF and BOOST 6.7 fF a column). An unloaded
+* buffer overshoots VDD by 70 mV at ff, which lands on the level shifter pull-up gate.
+CPCH_N pch_n 0 64f
+CWDE wde 0 140f
+CSAE sae 0 183f
+CPRE pre 0 85f
+CBOOST boost 0 140f
 
 * column with its periphery
 XCOL bl blb wl0 wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle

@@ -14,8 +14,7 @@ VSS vss 0 0
 * Accesses start at edges 4, 10, 16, 22, 28, 34, 40 and 46: write row 0 with D = 1, write row 15
 * with D = 0, read row 0, read row 15, write row 0 with D = 0, write row 15 with D = 1, read
 * row 15, read row 0. The reads alternate their expected value, so a read that never resolves
-* leaves the wrong Q behind. In L a read moves every event after the wordline rise one phase
-* earlier, set by early.
+* leaves the wrong Q behind. In L a read moves every event one phase earlier, set by early.
 VRST_N rst_n_src 0 pwl(0 0 {2*tclk} 0 {2*tclk+tedge} {vsup})
 VADDR addr_src 0 pwl(0 0
 + {10*tclk} 0 {10*tclk+tedge} {vsup} {16*tclk} {vsup} {16*tclk+tedge} 0
@@ -24,33 +23,33 @@ VADDR addr_src 0 pwl(0 0
 VD d_src 0 pwl(0 0 {4*tclk} 0 {4*tclk+tedge} {vsup} {10*tclk} {vsup} {10*tclk+tedge} 0
 + {34*tclk} 0 {34*tclk+tedge} {vsup})
 VPCH_N pch_n_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {9*tclk} {vsup} {9*tclk+tedge} 0
-+ {10*tclk} 0 {10*tclk+tedge} {vsup} {15*tclk} {vsup} {15*tclk+tedge} 0
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
++ {10*tclk} 0 {10*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
 + {(18-early)*tclk} 0 {(18-early)*tclk+tedge} {vsup} {21*tclk} {vsup} {21*tclk+tedge} 0
 + {(24-early)*tclk} 0 {(24-early)*tclk+tedge} {vsup} {27*tclk} {vsup} {27*tclk+tedge} 0
-+ {28*tclk} 0 {28*tclk+tedge} {vsup} {33*tclk} {vsup} {33*tclk+tedge} 0
-+ {34*tclk} 0 {34*tclk+tedge} {vsup} {39*tclk} {vsup} {39*tclk+tedge} 0
++ {28*tclk} 0 {28*tclk+tedge} {vsup} {31*tclk} {vsup} {31*tclk+tedge} 0
++ {34*tclk} 0 {34*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
 + {(42-early)*tclk} 0 {(42-early)*tclk+tedge} {vsup} {45*tclk} {vsup} {45*tclk+tedge} 0
 + {(48-early)*tclk} 0 {(48-early)*tclk+tedge} {vsup} {51*tclk} {vsup} {51*tclk+tedge} 0)
 VWDE wde_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {8*tclk} {vsup} {8*tclk+tedge} 0
-+ {10*tclk} 0 {10*tclk+tedge} {vsup} {14*tclk} {vsup} {14*tclk+tedge} 0
-+ {28*tclk} 0 {28*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0
-+ {34*tclk} 0 {34*tclk+tedge} {vsup} {38*tclk} {vsup} {38*tclk+tedge} 0)
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
++ {10*tclk} 0 {10*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
++ {28*tclk} 0 {28*tclk+tedge} {vsup} {31*tclk} {vsup} {31*tclk+tedge} 0
++ {34*tclk} 0 {34*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0)
 VPRE pre_src 0 pwl(0 0
-+ {5*tclk} 0 {5*tclk+tedge} {vsup} {8*tclk} {vsup} {8*tclk+tedge} 0
-+ {11*tclk} 0 {11*tclk+tedge} {vsup} {14*tclk} {vsup} {14*tclk+tedge} 0
-+ {29*tclk} 0 {29*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0
-+ {35*tclk} 0 {35*tclk+tedge} {vsup} {38*tclk} {vsup} {38*tclk+tedge} 0)
++ {5*tclk} 0 {5*tclk+tedge} {vsup} {9*tclk} {vsup} {9*tclk+tedge} 0
++ {11*tclk} 0 {11*tclk+tedge} {vsup} {15*tclk} {vsup} {15*tclk+tedge} 0
++ {29*tclk} 0 {29*tclk+tedge} {vsup} {33*tclk} {vsup} {33*tclk+tedge} 0
++ {35*tclk} 0 {35*tclk+tedge} {vsup} {39*tclk} {vsup} {39*tclk+tedge} 0)
 VWLE wle_src 0 pwl(0 0
-+ {6*tclk} 0 {6*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
-+ {12*tclk} 0 {12*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
-+ {17*tclk} 0 {17*tclk+tedge} {vsup} {(20-early)*tclk} {vsup} {(20-early)*tclk+tedge} 0
-+ {23*tclk} 0 {23*tclk+tedge} {vsup} {(26-early)*tclk} {vsup} {(26-early)*tclk+tedge} 0
-+ {30*tclk} 0 {30*tclk+tedge} {vsup} {31*tclk} {vsup} {31*tclk+tedge} 0
-+ {36*tclk} 0 {36*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
-+ {41*tclk} 0 {41*tclk+tedge} {vsup} {(44-early)*tclk} {vsup} {(44-early)*tclk+tedge} 0
-+ {47*tclk} 0 {47*tclk+tedge} {vsup} {(50-early)*tclk} {vsup} {(50-early)*tclk+tedge} 0)
++ {6*tclk} 0 {6*tclk+tedge} {vsup} {8*tclk} {vsup} {8*tclk+tedge} 0
++ {12*tclk} 0 {12*tclk+tedge} {vsup} {14*tclk} {vsup} {14*tclk+tedge} 0
++ {(18-early)*tclk} 0 {(18-early)*tclk+tedge} {vsup} {(20-early)*tclk} {vsup} {(20-early)*tclk+tedge} 0
++ {(24-early)*tclk} 0 {(24-early)*tclk+tedge} {vsup} {(26-early)*tclk} {vsup} {(26-early)*tclk+tedge} 0
++ {30*tclk} 0 {30*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0
++ {36*tclk} 0 {36*tclk+tedge} {vsup} {38*tclk} {vsup} {38*tclk+tedge} 0
++ {(42-early)*tclk} 0 {(42-early)*tclk+tedge} {vsup} {(44-early)*tclk} {vsup} {(44-early)*tclk+tedge} 0
++ {(48-early)*tclk} 0 {(48-early)*tclk+tedge} {vsup} {(50-early)*tclk} {vsup} {(50-early)*tclk+tedge} 0)
 VSAE sae_src 0 pwl(0 0
 + {(19-early)*tclk} 0 {(19-early)*tclk+tedge} {vsup} {(21-early)*tclk} {vsup} {(21-early)*tclk+tedge} 0
 + {(25-early)*tclk} 0 {(25-early)*tclk+tedge} {vsup} {(27-early)*tclk} {vsup} {(27-early)*tclk+tedge} 0
@@ -58,7 +57,7 @@ VSAE sae_src 0 pwl(0 0
 + {(49-early)*tclk} 0 {(49-early)*tclk+tedge} {vsup} {(51-early)*tclk} {vsup} {(51-early)*tclk+tedge} 0)
 VRNG rng_src 0 pwl(0 0 1n {rng > 0.5 ? vddl : 0})
 
-* kit buffers standing in for the sequencer outputs
+* kit buffers standing in for the sequencer outputs, WDE on buf_2 and SAE on buf_8 as there
 XBRST_N rst_n_src vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 XBA0 addr_src vss vss vdd vdd a0 sky130_fd_sc_hd__buf_2
 XBA1 addr_src vss vss vdd vdd a1 sky130_fd_sc_hd__buf_2
@@ -66,11 +65,11 @@ XBA2 addr_src vss vss vdd vdd a2 sky130_fd_sc_hd__buf_2
 XBA3 addr_src vss vss vdd vdd a3 sky130_fd_sc_hd__buf_2
 XBD d_src vss vss vdd vdd d sky130_fd_sc_hd__buf_2
 XBPCH_N pch_n_src vss vss vdd vdd pch_n sky130_fd_sc_hd__buf_4
-XBWDE wde_src vss vss vdd vdd wde sky130_fd_sc_hd__buf_4
+XBWDE wde_src vss vss vdd vdd wde sky130_fd_sc_hd__buf_2
 XBPRE pre_src vss vss vdd vdd pre sky130_fd_sc_hd__buf_4
 XBBOOST pre_src vss vss vdd vdd boost sky130_fd_sc_hd__buf_4
 XBWLE wle_src vss vss vdd vdd wle sky130_fd_sc_hd__buf_4
-XBSAE sae_src vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
+XBSAE sae_src vss vss vdd vdd sae sky130_fd_sc_hd__buf_8
 XBRNG rng_src vss vss vdd vdd rng_q sky130_fd_sc_hd__buf_2
 
 * the other 15 columns on the shared lines, estimated from their gate loads plus 60 um of met1

@@ -24,7 +24,19 @@ XMN5 VSS SHIFT_N WAL WAL sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 as=0.58 ad=0.58 p
 
 * WAL p-well in its deep n-well
 * estimated well of 4 um x 3.5 um around XMN4 and XMN5
-XDW WAL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=14 perim=15
+* The kit's card sets rs = 900e-12, which ngspice divides by the area, and the 64 pOhm left in
+* series loses the diode's balance to rounding and stalls the macro in L at 27 and 85 C. This is
+* the card of libs.tech/combined/continuous/models_diodes.spice with rs = 0, as the kit's own
+* ngspice copy of pw2dn_noresistor has it, so junction capacitance and leakage are unchanged.
+DDW WAL VDD enabis_pw2dn area=14 pj=15
+.model enabis_pw2dn d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0 ik={2.08e-009/1e-12} ikr=0
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
++ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0 lm=0 lp=0 wm=0 wp=0
++ xm=0 xoi=10000 xom=10000 xp=0 xw=0
 
 * pre-bias gate detector
 * The weak pull-up puts the trip point near 0.1 V, so OFF rises only once SHIFT_N is below the
@@ -36,7 +48,9 @@ XMP6 OFF SHIFT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 as=0.1218 ad=0.12
 * Cb0 is driven in both ranges, Cb1 only with RNG high and held at VDD otherwise.
 * BOOST sits below OFF in each stack. BOOST falls first at the end of a write, so the stack
 * nodes are still connected to the rising gate output and float high, not below ground.
-XMP10 GATE0 BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+* 0.42: GATE0 rises through the on XMN10 while OFF is held only by XMP6, and at 0.84 the
+* channel charge lifted OFF to 2.27 V at ff in N. GATE0 only rises at the release.
+XMP10 GATE0 BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XMP11 GATE0 OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XMN10 GATE0 OFF STACK0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.1764 ps=2.26 pd=2.10 nf=1
 XMN11 STACK0 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.1764 ad=0.2436 ps=2.10 pd=2.26 nf=1
@@ -72,11 +86,13 @@ XCL2 WAL VSS sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 XCL3 WAL VSS sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 XCL4 WAL VSS sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 
-* injection trim on the always-driven plate
-* Turning the pre-bias NMOS off leaves WAL 18 to 24 mV above ground in every corner and range,
-* about 0.014 VDD. 8.0 fF driven with Cb0 takes that back in both ranges alike, which a larger
-* Cb0 would not, because Cb1 is fixed at two units.
-XCC WAL DRIVE0 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+* injection trims on the driven plates
+* Turning the pre-bias NMOS off leaves WAL 18 to 24 mV above ground in every corner and range.
+* One 8.0 fF trim with Cb0 took that back but left N 0.007 VDD deep and L 0.009 VDD shallow over
+* the corners, so 6.0 fF goes with Cb0 and 4.8 fF with Cb1, which only L drives. Cb0 and Cb1
+* stay whole units.
+XCC WAL DRIVE0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+XCC1 WAL DRIVE1 sky130_fd_pr__cap_mim_m3_1 w=1.40 l=1.40
 
 * driven plate wires, estimated as 30 um of met3 at 0.2 fF/um plus 1 fF of bottom plate a unit
 CDRIVE0 DRIVE0 VSS 7f

@@ -97,24 +97,34 @@ high.
      - A_Q, D_Q, RNG_Q load. READY falls.
    * - e1
      - PRE and BOOST rise.
-     - WLE rises (precharge still on).
+     - Nothing changes.
      - WLE and PCH_N rise.
    * - e2
      - WLE rises.
-     - PCH_N rises.
+     - WLE and PCH_N rise.
      - SAE rises.
    * - e3
-     - WLE falls.
+     - WDE and PCH_N fall, so precharge returns the bitlines to VDD with the wordline still up.
      - SAE rises.
      - WLE falls.
    * - e4
-     - PRE, BOOST and WDE fall.
+     - WLE falls.
      - WLE falls.
      - SAE falls, Q held.
    * - e5
-     - PCH_N falls. READY rises.
+     - PRE and BOOST fall. READY rises.
      - SAE and PCH_N fall, Q held. READY rises.
      - PCH_N falls. READY rises.
+
+A write closes its wordline on bitlines back at VDD. Otherwise the node between the access NMOS and
+the conducting PMOS of the side written 0 is cut off at 0 V and the falling wordline couples it
+below ground, where it stays (see :doc:`notes/cell_floating_p_node`). WAL stays pumped until e5, one
+phase after the wordline falls, so the wordline never sees a released WAL. So in a write precharge
+returns a phase before the wordline falls, and p3 is a read of the written cell with WAL still
+pumped. An access that follows at once starts at the next edge, while WAL is still settling, but the
+pre-bias NMOS is on from e5, so the bitlines driven at that e0 cannot kick a floating WAL. An N read is the L read one phase later. Its wordline rises with the precharge release
+rather than under precharge, because a read under precharge holds the low node up for the whole
+phase and the load gate couples that into the high node, which then sits above VDD.
 
 The read mode (N or L) is the value of RNG at e0. Edge e5 leaves the sequencer in idle, and the next
 edge samples CE again, so back-to-back accesses start every six cycles. CE, WE, RNG, A and D must be
@@ -173,7 +183,9 @@ Mode bits
 
 Output drivers
    The synthesis script puts a kit buffer on every control output. SAE gets buf_8 because its delay
-   adds to the read access time. PCH_N, PRE, BOOST, WDE, RNG_Q and WLE get buf_4 and READY gets buf_2.
+   adds to the read access time. PCH_N, PRE, BOOST, RNG_Q and WLE get buf_4, and WDE and READY get buf_2. WDE is weaker on
+   purpose, so that it reaches the write drivers after the precharge is off (see
+   :doc:`notes/periph_write_driver_precharge_fight`).
    A_Q and D_Q come straight from their flops.
 
 The synthesised netlist holds 53 cells with 975 transistors: 26 dfrtp_1 flops, two clock gates,
