@@ -4,8 +4,8 @@ PYTHON   ?= python3
 YOSYS    ?= yosys
 SIGNOFF  ?= signoff
 CONFIG   := signoff/enabis.toml
-# A macro run holds about 3 GB, so sign-off runs at most six at once
-JOBS     ?= 6
+# A macro run holds up to 4 GB, so sign-off runs at most five at once
+JOBS     ?= 5
 
 RNG      ?= N
 CORNER   ?= tt
@@ -15,6 +15,7 @@ temp_at   := $(if $(TEMP),--at temp=$(TEMP))
 margin_at := $(if $(filter 1,$(rng_value)),--at vdd=1.30 --at rng=1,--at vdd=1.62 --at rng=0)
 
 MACRO    := build/macro/enabis_macro.spice
+METERED  := build/macro/enabis_macro_metered.spice
 SEQUENCER_V     := build/macro/enabis_sequencer.v
 SEQUENCER_SPICE := build/macro/enabis_sequencer.spice
 
@@ -40,7 +41,11 @@ $(SEQUENCER_SPICE): $(SEQUENCER_V) scripts/netlist_to_spice.py
 $(MACRO): $(SEQUENCER_SPICE) scripts/make_macro.py $(wildcard cells/*.spice)
 	$(PYTHON) scripts/make_macro.py $@
 
-macro: $(MACRO)
+# the energy bench's copy, with the sequencer's supply on its own meter
+$(METERED): $(SEQUENCER_SPICE) scripts/make_macro.py $(wildcard cells/*.spice)
+	$(PYTHON) scripts/make_macro.py --sequencer-meter $@
+
+macro: $(MACRO) $(METERED)
 
 # Pattern on the whole macro at one corner
 sim: macro
@@ -51,6 +56,10 @@ margins:
 	$(SIGNOFF) sim $(CONFIG) snm --corner $(CORNER) --at vdd=1.30 $(temp_at) --samples 30
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner $(CORNER) $(margin_at) --at temp=$(or $(TEMP),0) --samples 30
 	$(SIGNOFF) sim $(CONFIG) sense_offset --corner $(CORNER) --at rng=$(rng_value) --samples 30
+
+# Shortest bench of each block once at the crossing corners, outside CI
+crossings: macro
+	$(PYTHON) scripts/crossings.py
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
