@@ -108,12 +108,10 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
      - risks
      - The sequencer's kit cells make a pattern run far longer than CI allows.
      - A 20 ns slice at ss in L is timed before the first pattern run; budgets of 10 and 20 CPU
-       minutes for N and L pattern runs.
-     - Slice and run times recorded in the README. The budgets are missed (12 to 14 CPU minutes for
-       an N run, 23 to 26 for an L run at ss and sf) and stand in the pending list. The L runs at
-       tt, ff and fs stall in the first write's boost phase (found by slices at ff; the device is
-       not found yet) and reach the bench's 40-minute run limit, so pattern and pattern_typical
-       are pending.
+       minutes for N and L pattern runs. The L stall found later is row L1 below.
+     - Slice and run times recorded in the README. With the stall cured and a 250 ps step ceiling
+       in L, an L run takes 17 to 19 CPU minutes and an N run 14, against 10 (pending as
+       cpu_time).
 
 Second review
 -------------
@@ -140,3 +138,112 @@ A second reading of the plan and the specification raised the case below.
        decoder on the bench clock.
      - Project row write_mismatch: 20 mismatch samples at ss and sf, 0 C, in both ranges, every
        sample must keep 4 of 4 writes.
+
+Review of the first landing
+---------------------------
+
+The first landing was read against the specification with runs on the landed tree. Its cases
+and what the design now does about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - blocks
+     - L pattern at tt, ff and fs never ends. The kit's pw2dn card puts rs = 900e-12 over the
+       14 um2 area of each WAL well diode, about 1.6e10 S inside the device, and the 16 diodes
+       break Newton in the first write's boost phase (at ff, 85 C, 1.50 V from 52 ns on).
+     - The supplier carries the kit's card with rs = 0, junction and leakage terms unchanged
+       (5.72 fF and 2.32 pA at ff, 85 C for the diode alone, where the kit's card shows 0 A).
+       No meter is left in the product netlist: the energy bench includes its own copy of the
+       macro with the sequencer's meter.
+     - Rows pattern and pattern_typical at every corner in both ranges. Before the CI run: L at
+       tt, ff, ss and fs and N at tt read 288 of 288 (``signoff sim`` of the pattern bench at each
+       corner, schematic). :doc:`notes/macro_run_time`.
+   * - L2
+     - blocks
+     - stress_idle in N: a P node of a cell written 0 is coupled 0.16 to 0.24 V below ground by
+       the falling wordline and stays there (2.075 V at tt, 2.18 V at ff, 85 C, 2.21 V at ff, 0 C).
+     - A write returns its bitlines to VDD with the wordline still up (WDE and PCH_N fall at e3,
+       WLE at e4, PRE and BOOST at e5), reviewed below as S1 to S3. The P node now settles at
+       +0.09 V. The row still misses through the sense amplifier's latch stack nodes, which
+       settle 0.12 to 0.31 V below ground after a read.
+     - Row stress_idle at every corner in both ranges (pending); :doc:`notes/cell_floating_p_node`.
+   * - L3
+     - blocks
+     - Write energy 11.96 pJ against 8 pJ.
+     - Breakdown from split-supply runs in :doc:`energy`. WDE on buf_2 saves 0.63 pJ. The
+       bitline return of L2 adds about 1.4 pJ, so the row reads 13.08 pJ.
+     - Row write_energy (pending, three attempts recorded there).
+   * - L4
+     - risks
+     - Margins that extraction will eat: stress_write 2.277 V against 2.3 V, read access 3.87 ns
+       against 4.0 ns, VWAL error 0.025 VDD against 0.03.
+     - The assist bench now loads the control lines as the macro does, the GATE0 pull-up is
+       halved and the injection trim is split between Cb0 and Cb1. stress_write is 2.2605 V,
+       VWAL error 0.0242 VDD (fs, L) and read access 2.14 ns with the wordline rising at the
+       precharge release in N.
+     - Rows stress_write, vwal and read_access; :doc:`notes/supplier_stress_headroom`. The
+       extracted rows come with the drawn column.
+   * - L5
+     - risks
+     - CPU time: an N pattern run 12 to 14 CPU minutes, an L run 23 to 26, CI over 45 minutes.
+     - L1 cured. The step ceiling is 250 ps in L and 100 ps in N: at tt in L it took the run from
+       21.5 to 17.3 CPU minutes with 288 of 288 bits both ways. 500 ps gained only a few percent
+       more. N runs are set by their edges, not by the ceiling.
+     - CI wall time printed by .ci/run, run times in the README; cpu_time pending for N.
+
+Review of the changed write sequence
+------------------------------------
+
+The write and N-read sequence of L2 changes the phase table, so it was reviewed on its own: a
+scratch column bench with the blocks of cells/ and the control lines through kit buffers was run
+in the new and the old order (schematic), and the synthesised sequencer was read gate by gate.
+No glitch was found in the new decodes, the WAL kick of the returning bitline stays within 6.5 mV
+(ff in N), every write of a back-to-back pair to the same row landed, and the half-selected row
+next to the written one was not disturbed. The split of an N read with the wordline at the
+precharge release was not worked in that review. The faults it showed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - blocks
+     - Energy. In p3 the precharge returns the bitlines while the written row's wordline is up, so
+       all 16 written cells carry read current for a whole phase: 119 fC a column from the
+       precharge against 70 fC in the old order at tt, 1.80 V (about +1.4 pJ a write), and 255
+       against 59 fC at ff, 85 C in L, where the phase is 5.2 ns.
+     - Not fixed. The return only has to leave the 0-side P node at or above ground, so an
+       equaliser-only return in p3 (a new control line, no path from VDD) is the next trial.
+     - Row write_energy (pending).
+   * - S2
+     - risks
+     - Read disturb of the freshly written cell in p3 at ss, 0 C, 1.30 V in L, writing 0 over 1:
+       the written 1 has reached only about 0.68 V at e3. With opposite 60 mV gate offsets on the
+       two drivers the cell flips back, where the old order held at 80 mV. The smallest node gap
+       without mismatch is 0.226 V.
+     - Not fixed. The offset that flips it is about 7 sigma of one driver, but access, conducting
+       and load mismatch add in the same direction.
+     - Row write_mismatch (20 samples at ss and sf, 0 C, both ranges, nominal VWAL) covers about
+       2 sigma; a 4-sigma write check through p3 at the weakest VWAL is still to come (pending as
+       sequence_review).
+   * - S3
+     - minor
+     - WAL now floats for four phases (p1 to p4) where the plan's lowest-clock budget took three:
+       1 nA over 1.5 us on 350 fF is 4.3 mV at 2 MHz, over the 0.003 VDD share at 1.30 V.
+     - The 2 MHz case was run once: 0.0070 VDD of total VWAL error at ff, 85 C in L, inside the
+       row. The assist deck changed while the crossings ran, and :doc:`crossings` says which
+       version each run took.
+     - :doc:`crossings`, the 2 MHz assist run.
