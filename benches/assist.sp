@@ -15,52 +15,52 @@ VDD vdd 0 pwl(0 0 1n {rng > 0.5 ? vddl : vdd})
 * Access p0 edges: an assisted write of 0 into every row at 2, so that no cell starts from its
 * metastable point, then writes at 8 (row 0, D = 1), 14 (row 15, D = 1), 32 (row 0, D = 0) and
 * 38 (row 15, D = 0), reads at 20, 26, 44 and 50, standby from 56. A write returns its bitlines
-* at p3 under the wordline and releases WAL at p5. In L every read event comes one phase earlier,
-* set by early.
+* and releases WAL at p4, a phase before its wordline falls. In L every read event comes one phase
+* earlier, set by early.
 VRST_N rst_n_src 0 pwl(0 0 {2*tclk} 0 {2*tclk+tedge} {vsup})
 VPCH_N pch_n_src 0 pwl(0 0
-+ {2*tclk} 0 {2*tclk+tedge} {vsup} {5*tclk} {vsup} {5*tclk+tedge} 0
-+ {8*tclk} 0 {8*tclk+tedge} {vsup} {11*tclk} {vsup} {11*tclk+tedge} 0
-+ {14*tclk} 0 {14*tclk+tedge} {vsup} {17*tclk} {vsup} {17*tclk+tedge} 0
++ {2*tclk} 0 {2*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
++ {8*tclk} 0 {8*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
++ {14*tclk} 0 {14*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
 + {(22-early)*tclk} 0 {(22-early)*tclk+tedge} {vsup} {25*tclk} {vsup} {25*tclk+tedge} 0
 + {(28-early)*tclk} 0 {(28-early)*tclk+tedge} {vsup} {31*tclk} {vsup} {31*tclk+tedge} 0
-+ {32*tclk} 0 {32*tclk+tedge} {vsup} {35*tclk} {vsup} {35*tclk+tedge} 0
-+ {38*tclk} 0 {38*tclk+tedge} {vsup} {41*tclk} {vsup} {41*tclk+tedge} 0
++ {32*tclk} 0 {32*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
++ {38*tclk} 0 {38*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0
 + {(46-early)*tclk} 0 {(46-early)*tclk+tedge} {vsup} {49*tclk} {vsup} {49*tclk+tedge} 0
 + {(52-early)*tclk} 0 {(52-early)*tclk+tedge} {vsup} {55*tclk} {vsup} {55*tclk+tedge} 0)
 VWDE wde_src 0 pwl(0 0
-+ {2*tclk} 0 {2*tclk+tedge} {vsup} {5*tclk} {vsup} {5*tclk+tedge} 0
-+ {8*tclk} 0 {8*tclk+tedge} {vsup} {11*tclk} {vsup} {11*tclk+tedge} 0
-+ {14*tclk} 0 {14*tclk+tedge} {vsup} {17*tclk} {vsup} {17*tclk+tedge} 0
-+ {32*tclk} 0 {32*tclk+tedge} {vsup} {35*tclk} {vsup} {35*tclk+tedge} 0
-+ {38*tclk} 0 {38*tclk+tedge} {vsup} {41*tclk} {vsup} {41*tclk+tedge} 0)
++ {2*tclk} 0 {2*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
++ {8*tclk} 0 {8*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
++ {14*tclk} 0 {14*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
++ {32*tclk} 0 {32*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
++ {38*tclk} 0 {38*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0)
 VD d_src 0 pwl(0 0
 + {8*tclk} 0 {8*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0)
 VPRE pre_src 0 pwl(0 0
-+ {3*tclk} 0 {3*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
-+ {9*tclk} 0 {9*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
-+ {15*tclk} 0 {15*tclk+tedge} {vsup} {19*tclk} {vsup} {19*tclk+tedge} 0
-+ {33*tclk} 0 {33*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
-+ {39*tclk} 0 {39*tclk+tedge} {vsup} {43*tclk} {vsup} {43*tclk+tedge} 0)
++ {3*tclk} 0 {3*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
++ {9*tclk} 0 {9*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
++ {15*tclk} 0 {15*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
++ {33*tclk} 0 {33*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
++ {39*tclk} 0 {39*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0)
 VBOOST boost_src 0 pwl(0 0
-+ {3*tclk} 0 {3*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
-+ {9*tclk} 0 {9*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
-+ {15*tclk} 0 {15*tclk+tedge} {vsup} {19*tclk} {vsup} {19*tclk+tedge} 0
-+ {33*tclk} 0 {33*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
-+ {39*tclk} 0 {39*tclk+tedge} {vsup} {43*tclk} {vsup} {43*tclk+tedge} 0)
++ {3*tclk} 0 {3*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
++ {9*tclk} 0 {9*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
++ {15*tclk} 0 {15*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
++ {33*tclk} 0 {33*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
++ {39*tclk} 0 {39*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0)
 VWL0 wl0_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
-+ {10*tclk} 0 {10*tclk+tedge} {vsup} {12*tclk} {vsup} {12*tclk+tedge} 0
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
++ {10*tclk} 0 {10*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
 + {(22-early)*tclk} 0 {(22-early)*tclk+tedge} {vsup} {(24-early)*tclk} {vsup} {(24-early)*tclk+tedge} 0
-+ {34*tclk} 0 {34*tclk+tedge} {vsup} {36*tclk} {vsup} {36*tclk+tedge} 0
++ {34*tclk} 0 {34*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
 + {(46-early)*tclk} 0 {(46-early)*tclk+tedge} {vsup} {(48-early)*tclk} {vsup} {(48-early)*tclk+tedge} 0)
 VWL15 wl15_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0
-+ {16*tclk} 0 {16*tclk+tedge} {vsup} {18*tclk} {vsup} {18*tclk+tedge} 0
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
++ {16*tclk} 0 {16*tclk+tedge} {vsup} {19*tclk} {vsup} {19*tclk+tedge} 0
 + {(28-early)*tclk} 0 {(28-early)*tclk+tedge} {vsup} {(30-early)*tclk} {vsup} {(30-early)*tclk+tedge} 0
-+ {40*tclk} 0 {40*tclk+tedge} {vsup} {42*tclk} {vsup} {42*tclk+tedge} 0
++ {40*tclk} 0 {40*tclk+tedge} {vsup} {43*tclk} {vsup} {43*tclk+tedge} 0
 + {(52-early)*tclk} 0 {(52-early)*tclk+tedge} {vsup} {(54-early)*tclk} {vsup} {(54-early)*tclk+tedge} 0)
-VIDLE idle_src 0 pwl(0 0 {4*tclk} 0 {4*tclk+tedge} {vsup} {6*tclk} {vsup} {6*tclk+tedge} 0)
+VIDLE idle_src 0 pwl(0 0 {4*tclk} 0 {4*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0)
 VSAE sae_src 0 pwl(0 0
 + {(23-early)*tclk} 0 {(23-early)*tclk+tedge} {vsup} {(25-early)*tclk} {vsup} {(25-early)*tclk+tedge} 0
 + {(29-early)*tclk} 0 {(29-early)*tclk+tedge} {vsup} {(31-early)*tclk} {vsup} {(31-early)*tclk+tedge} 0
@@ -146,12 +146,16 @@ if ok < 0.5
   quit 1
 end
 
-* VWAL while the written wordline is up, four writes
+* VWAL from the written wordline's rise to the end of the write, four writes
+* WAL is released a phase before the wordline falls, and WDE on its buf_2 falls after PRE, so the
+* write ends at whichever comes later, PRE falling or the low bitline back above 10 % of VDD.
 let setting = -0.10
 if lrange > 0.5
   let setting = -0.30
 end
 let error = 0
+let tenth = supply/10
+let lowline = (v(bl) + v(blb) - abs(v(bl) - v(blb)))/2
 foreach access 8 32 14 38
   let start = $access*period
   if $access = 14 | $access = 38
@@ -160,7 +164,11 @@ foreach access 8 32 14 38
     set line = wl0
   end
   meas tran up when v($line)=$&half rise=1 td=$&start > /dev/null
-  meas tran down when v($line)=$&half fall=1 td=$&start > /dev/null
+  meas tran down when v(pre)=$&half fall=1 td=$&start > /dev/null
+  meas tran returned when lowline=$&tenth rise=1 td=$&start > /dev/null
+  if returned > down
+    let down = returned
+  end
   meas tran wal_min min v(wal) from=$&up to=$&down > /dev/null
   meas tran wal_max max v(wal) from=$&up to=$&down > /dev/null
   let deviation = abs(wal_min/supply - setting)

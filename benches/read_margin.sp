@@ -23,31 +23,31 @@ VADDR addr_src 0 pwl(0 0
 VD d_src 0 pwl(0 0 {4*tclk} 0 {4*tclk+tedge} {vsup} {10*tclk} {vsup} {10*tclk+tedge} 0
 + {34*tclk} 0 {34*tclk+tedge} {vsup})
 VPCH_N pch_n_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
-+ {10*tclk} 0 {10*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {8*tclk} {vsup} {8*tclk+tedge} 0
++ {10*tclk} 0 {10*tclk+tedge} {vsup} {14*tclk} {vsup} {14*tclk+tedge} 0
 + {(18-early)*tclk} 0 {(18-early)*tclk+tedge} {vsup} {21*tclk} {vsup} {21*tclk+tedge} 0
 + {(24-early)*tclk} 0 {(24-early)*tclk+tedge} {vsup} {27*tclk} {vsup} {27*tclk+tedge} 0
-+ {28*tclk} 0 {28*tclk+tedge} {vsup} {31*tclk} {vsup} {31*tclk+tedge} 0
-+ {34*tclk} 0 {34*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0
++ {28*tclk} 0 {28*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0
++ {34*tclk} 0 {34*tclk+tedge} {vsup} {38*tclk} {vsup} {38*tclk+tedge} 0
 + {(42-early)*tclk} 0 {(42-early)*tclk+tedge} {vsup} {45*tclk} {vsup} {45*tclk+tedge} 0
 + {(48-early)*tclk} 0 {(48-early)*tclk+tedge} {vsup} {51*tclk} {vsup} {51*tclk+tedge} 0)
 VWDE wde_src 0 pwl(0 0
-+ {4*tclk} 0 {4*tclk+tedge} {vsup} {7*tclk} {vsup} {7*tclk+tedge} 0
-+ {10*tclk} 0 {10*tclk+tedge} {vsup} {13*tclk} {vsup} {13*tclk+tedge} 0
-+ {28*tclk} 0 {28*tclk+tedge} {vsup} {31*tclk} {vsup} {31*tclk+tedge} 0
-+ {34*tclk} 0 {34*tclk+tedge} {vsup} {37*tclk} {vsup} {37*tclk+tedge} 0)
++ {4*tclk} 0 {4*tclk+tedge} {vsup} {8*tclk} {vsup} {8*tclk+tedge} 0
++ {10*tclk} 0 {10*tclk+tedge} {vsup} {14*tclk} {vsup} {14*tclk+tedge} 0
++ {28*tclk} 0 {28*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0
++ {34*tclk} 0 {34*tclk+tedge} {vsup} {38*tclk} {vsup} {38*tclk+tedge} 0)
 VPRE pre_src 0 pwl(0 0
-+ {5*tclk} 0 {5*tclk+tedge} {vsup} {9*tclk} {vsup} {9*tclk+tedge} 0
-+ {11*tclk} 0 {11*tclk+tedge} {vsup} {15*tclk} {vsup} {15*tclk+tedge} 0
-+ {29*tclk} 0 {29*tclk+tedge} {vsup} {33*tclk} {vsup} {33*tclk+tedge} 0
-+ {35*tclk} 0 {35*tclk+tedge} {vsup} {39*tclk} {vsup} {39*tclk+tedge} 0)
++ {5*tclk} 0 {5*tclk+tedge} {vsup} {8*tclk} {vsup} {8*tclk+tedge} 0
++ {11*tclk} 0 {11*tclk+tedge} {vsup} {14*tclk} {vsup} {14*tclk+tedge} 0
++ {29*tclk} 0 {29*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0
++ {35*tclk} 0 {35*tclk+tedge} {vsup} {38*tclk} {vsup} {38*tclk+tedge} 0)
 VWLE wle_src 0 pwl(0 0
-+ {6*tclk} 0 {6*tclk+tedge} {vsup} {8*tclk} {vsup} {8*tclk+tedge} 0
-+ {12*tclk} 0 {12*tclk+tedge} {vsup} {14*tclk} {vsup} {14*tclk+tedge} 0
++ {6*tclk} 0 {6*tclk+tedge} {vsup} {9*tclk} {vsup} {9*tclk+tedge} 0
++ {12*tclk} 0 {12*tclk+tedge} {vsup} {15*tclk} {vsup} {15*tclk+tedge} 0
 + {(18-early)*tclk} 0 {(18-early)*tclk+tedge} {vsup} {(20-early)*tclk} {vsup} {(20-early)*tclk+tedge} 0
 + {(24-early)*tclk} 0 {(24-early)*tclk+tedge} {vsup} {(26-early)*tclk} {vsup} {(26-early)*tclk+tedge} 0
-+ {30*tclk} 0 {30*tclk+tedge} {vsup} {32*tclk} {vsup} {32*tclk+tedge} 0
-+ {36*tclk} 0 {36*tclk+tedge} {vsup} {38*tclk} {vsup} {38*tclk+tedge} 0
++ {30*tclk} 0 {30*tclk+tedge} {vsup} {33*tclk} {vsup} {33*tclk+tedge} 0
++ {36*tclk} 0 {36*tclk+tedge} {vsup} {39*tclk} {vsup} {39*tclk+tedge} 0
 + {(42-early)*tclk} 0 {(42-early)*tclk+tedge} {vsup} {(44-early)*tclk} {vsup} {(44-early)*tclk+tedge} 0
 + {(48-early)*tclk} 0 {(48-early)*tclk+tedge} {vsup} {(50-early)*tclk} {vsup} {(50-early)*tclk+tedge} 0)
 VSAE sae_src 0 pwl(0 0

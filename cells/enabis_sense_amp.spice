@@ -35,36 +35,40 @@ XM9 P SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2
 XM10 PB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 
 * output buffers
-* Equal inverters isolate the latch, whose Miller load depends on the stored state and would
-* otherwise favour the previous decision by about 40 mV. The first pair is minimum so that it
-* loads SET_N and RESET_N little; the second, 0.84, drives the latch.
+* Minimum inverters isolate SET_N and RESET_N from the latch, whose Miller load depends on the
+* stored state and would otherwise favour the previous decision by about 40 mV. The second pair
+* drives one pull-up gate each.
 XM23 SET SET_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XM24 SET SET_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XM25 RESET RESET_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XM26 RESET RESET_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM27 S_N SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM28 S_N SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM29 R_N RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM30 R_N RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XM27 S_N SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM28 S_N SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM29 R_N RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM30 R_N RESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM16 RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM17 RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
-* set side, HOLD = NAND(S_N, LATCH)
-* 0.84 throughout: SET_N to Q in 0.41 ns at ss 85 C 1.62 V; PMOS at 0.20 for leakage
-XM11 HOLD S_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM12 HOLD LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM13 HOLD S_N N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.1764 ad=0.2436 ps=2.10 pd=2.26 nf=1
-XM14 N1 LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.1764 ps=2.26 pd=2.10 nf=1
-
-* reset side with reset leg, LATCH = NAND(R_N, HOLD, RST_N)
-* stack 1.26 for a three-high fall as fast as the NAND2; RST_N pull-up 0.42, it acts only in reset
-XM15 LATCH R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM16 LATCH HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XM17 LATCH RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XM18 LATCH R_N N2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.2646 ad=0.3654 ps=2.94 pd=3.10 nf=1
-XM19 N2 HOLD N3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.2646 ad=0.2646 ps=2.94 pd=2.94 nf=1
-XM20 N3 RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.2646 ps=3.10 pd=2.94 nf=1
+* output latch, set and reset push-pull
+* No device is stacked. A stack node between two devices that turn off together takes the channel
+* charge of the last one, and in a NAND latch it settled 0.26 V below ground for a whole phase at
+* ff 85 C, 1.98 V. Each side has one pull-down and one pull-up, on at the same edge.
+* set: 0.84/0.15 down on LATCH, 0.84/0.20 up on HOLD
+XM13 LATCH SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XM12 HOLD S_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+* reset: 0.84/0.15 down on HOLD, 0.84/0.20 up on LATCH
+XM18 HOLD RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XM33 LATCH R_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+* reset leaves Q at 0
+XM20 HOLD RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+* keeper, 0.30 long so that every drive above wins it at any corner
+XM11 HOLD LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM14 HOLD LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM15 LATCH HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XM19 LATCH HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
 * output
-* 0.84 and 1.68/0.20 into the Q line and its load gate, 1.0 nA standby for the whole amplifier at ff 85 C
+* 0.84 and 1.68/0.20 into the Q line and its load gate
 XM21 Q LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XM22 Q LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.20 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 nf=1
 

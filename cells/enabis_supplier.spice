@@ -4,6 +4,8 @@
 * PRE complement and its VDD-domain copy
 XMN1 PRE_N PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XMP1 PRE_N PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+* XMP2 leaks 37 nA in standby at ff 85 C but stays at 0.15, because at 0.18 its slower edge
+* lifts stress_write at ff in N from 2.261 V to 2.280 V
 XMN2 SHIFT PRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XMP2 SHIFT PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 
@@ -54,8 +56,9 @@ XMP10 GATE0 BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 XMP11 GATE0 OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XMN10 GATE0 OFF STACK0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.1764 ps=2.26 pd=2.10 nf=1
 XMN11 STACK0 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.1764 ad=0.2436 ps=2.10 pd=2.26 nf=1
+* 0.18: off with VDD across it in standby, where 0.15 leaks 37 nA at ff 85 C
 XMN12 ENABLE0 GATE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XMP12 ENABLE0 GATE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XMP12 ENABLE0 GATE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 
 XMP20 GATE1 BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XMP21 GATE1 OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
@@ -63,8 +66,9 @@ XMP22 GATE1 RNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.243
 XMN20 GATE1 OFF STACK1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.2646 ps=3.10 pd=2.94 nf=1
 XMN21 STACK1 BOOST STACK2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.2646 ad=0.2646 ps=2.94 pd=2.94 nf=1
 XMN22 STACK2 RNG VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.2646 ad=0.3654 ps=2.94 pd=3.10 nf=1
+* 0.18 for the standby current, as XMP12
 XMN23 ENABLE1 GATE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XMP23 ENABLE1 GATE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XMP23 ENABLE1 GATE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 
 * capacitor drivers
 * 1.00/2.00 for Cb0, the trim and 7 fF of wire, and twice that for the two units of Cb1. WAL

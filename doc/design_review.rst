@@ -170,11 +170,15 @@ and what the design now does about them:
      - blocks
      - stress_idle in N: a P node of a cell written 0 is coupled 0.16 to 0.24 V below ground by
        the falling wordline and stays there (2.075 V at tt, 2.18 V at ff, 85 C, 2.21 V at ff, 0 C).
-     - A write returns its bitlines to VDD with the wordline still up (WDE and PCH_N fall at e3,
-       WLE at e4, PRE and BOOST at e5), reviewed below as S1 to S3. The P node now settles at
-       +0.09 V. The row still misses through the sense amplifier's latch stack nodes, which
-       settle 0.12 to 0.31 V below ground after a read.
-     - Row stress_idle at every corner in both ranges (pending); :doc:`notes/cell_floating_p_node`.
+     - A write returns its bitlines to VDD with the wordline still up. The first version (WDE
+       and PCH_N fall at e3, WLE at e4, PRE and BOOST at e5) was reviewed as S1 to S3, the present
+       one (WDE, PCH_N, PRE and BOOST fall at e4, WLE at e5) as T1 to T5. The P node now settles
+       at +0.13 to +0.43 V. The sense amplifier's latch stack nodes, which settled 0.12 to 0.31 V
+       below ground after a read, are gone with a latch that has no stacked device. The row still
+       misses by 1 mV (1.9810 V at ff, 85 C in N) on the cells' high nodes two phases after WAL
+       is released.
+     - Row stress_idle at every corner in both ranges (pending); :doc:`notes/cell_floating_p_node`,
+       :doc:`notes/periph_latch_stack_nodes`.
    * - L3
      - blocks
      - Write energy 11.96 pJ against 8 pJ.
@@ -226,7 +230,8 @@ precharge release was not worked in that review. The faults it showed:
        precharge against 70 fC in the old order at tt, 1.80 V (about +1.4 pJ a write), and 255
        against 59 fC at ff, 85 C in L, where the phase is 5.2 ns.
      - Not fixed. The return only has to leave the 0-side P node at or above ground, so an
-       equaliser-only return in p3 (a new control line, no path from VDD) is the next trial.
+       equaliser-only return (a new control line, no path from VDD) is the next trial. In the
+       present sequence the return comes in p4 with WAL released (T5).
      - Row write_energy (pending).
    * - S2
      - risks
@@ -237,13 +242,82 @@ precharge release was not worked in that review. The faults it showed:
      - Not fixed. The offset that flips it is about 7 sigma of one driver, but access, conducting
        and load mismatch add in the same direction.
      - Row write_mismatch (20 samples at ss and sf, 0 C, both ranges, nominal VWAL) covers about
-       2 sigma; a 4-sigma write check through p3 at the weakest VWAL is still to come (pending as
-       sequence_review).
+       2 sigma. It failed at ss in N with this sequence (one sample of 20 kept 3 of 4 writes),
+       which the present sequence mends by writing for two phases (T1). A 4-sigma write check at
+       the weakest VWAL is still to come (pending as sequence_review).
    * - S3
      - minor
      - WAL now floats for four phases (p1 to p4) where the plan's lowest-clock budget took three:
        1 nA over 1.5 us on 350 fF is 4.3 mV at 2 MHz, over the 0.003 VDD share at 1.30 V.
      - The 2 MHz case was run once: 0.0070 VDD of total VWAL error at ff, 85 C in L, inside the
        row. The assist deck changed while the crossings ran, and :doc:`crossings` says which
-       version each run took.
+       version each run took. In the present sequence WAL floats for three phases again (T4).
      - :doc:`crossings`, the 2 MHz assist run.
+
+Review of the present write sequence
+------------------------------------
+
+The write that the S rows describe still failed write_mismatch at ss in N, so the write now
+drives the bitlines for p0 to p3, pumps WAL for p1 to p3 and raises the wordline for p2 to p4.
+At e4 WDE, PCH_N, PRE and BOOST fall together, so the bitlines return and WAL is released with
+the wordline still up, and the wordline falls at e5 (:doc:`sequencer`). This was reviewed on its
+own against the specification and the plan: the assist bench at ff, 85 C and ss, 0 C in both
+ranges and at fs in L, read_margin with 20 samples at ss, sf (0 C) and ff (85 C) in both ranges,
+and the synthesised decodes read gate by gate, all on the schematic. The pattern, energy and
+read_access benches on the whole macro and the 2 MHz assist run were not part of it. No case
+broke a row. What it showed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - none
+     - A written cell read at e4 while the bitlines return and WAL is released under its raised
+       wordline. The low node peaks at 0.234 V (L, ff, 85 C) and 0.339 V (N, ff, 85 C), the
+       smallest node gap is 1.00 V (L, ss, 0 C). With mismatch every sample kept 4 of 4 writes
+       and reads at ss, sf and ff in both ranges, where the S sequence kept 3 of 4 writes in one
+       sample at ss in N.
+     - None needed.
+     - Rows write_mismatch and read_mismatch, assist.
+   * - T2
+     - risks
+     - The VWAL window closed when PRE fell, but WDE on its buf_2 falls later, so the low bitline
+       stays near 0 V under the raised wordline after the window. At fs in L WAL had moved
+       0.0256 VDD from its setting by the time the low bitline left 10 % of VDD, against 0.0224
+       inside the window.
+     - The assist bench now ends the window at whichever comes later, PRE falling or the low
+       bitline back above 10 % of VDD. vwal at fs in L reads 0.0256 VDD.
+     - Row vwal at every corner in both ranges.
+   * - T3
+     - minor
+     - In L the bitlines return under a WAL that is still on its way up: at ss, 0 C it is at
+       -0.40 V when the bitline leaves ground 1.05 ns after e4 and reaches ground 1.6 ns after e4.
+       WAL overshoots to +0.107 V (ff, L) and +0.053 V (ff, N) with the wordline still up, which
+       only weakens the conducting PMOS.
+     - None needed, T1 covers the written cell. :doc:`sequencer` no longer calls p4 a read with
+       WAL grounded.
+     - Assist, read_margin.
+   * - T4
+     - none
+     - Lowest clock. WAL floats for p1 to p3, three phases, as the plan's budget assumes.
+     - None needed.
+     - The 2 MHz assist run in :doc:`crossings`.
+   * - T5
+     - minor
+     - A reset in p2 or p3 of a write drops every line at once, so the wordline falls onto a
+       bitline still near 0 V and the 0-side P node dips below ground, as in
+       :doc:`notes/cell_floating_p_node`. Before the change this could happen only in p2. Read from
+       the logic, not simulated.
+     - None. A reset during an access abandons that write, and the dip lasts only until the next
+       write to the row. The datasheet must say that reset is asserted between accesses.
+     - Not covered by a run.
+
+The same review measured one column's write access in the assist bench at tt, 1.80 V at 2.31 to
+2.35 pJ, against 2.36 to 2.40 pJ with the S sequence, and a smallest split of 51.3 mV at ss in L
+over 20 samples, against 51.0 mV with the S sequence.

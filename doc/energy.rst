@@ -6,7 +6,8 @@ releases the precharge and WDE lets the write drivers pull one bitline of each c
 e1 PRE and BOOST fire the 16 suppliers, which pump every WAL below ground, the decoder raises one
 wordline for the write, and then the precharge recharges the 16 low bitlines. The specification
 asks for at most 8 pJ for one such write with its precharge, supplier and sequencer included, at
-1.8 V, tt, 27 C (row write_energy). The schematic takes 13.08 pJ, so the row is not met.
+1.8 V, tt, 27 C (row write_energy). The schematic takes 12.32 pJ with the present write sequence,
+so the row is not met.
 
 Every figure below is from the schematic at tt, 27 C, 1.80 V in N, for the write of 0xA5C3 to row 7
 after reset that the energy testbench makes, integrated over the same seven cycles as the
@@ -157,11 +158,11 @@ Tried and not kept: the capture clock gate on dlclkp_2 instead of dlclkp_4 took 
 sequencer and put 0.02 pJ back in the array, because D_Q arrived later, so the write came to
 11.40 pJ against 11.41 pJ and the gate stays at dlclkp_4.
 
-Current write sequence
-----------------------
+Return at e3
+------------
 
-The write sequence now turns the precharge back on and releases the write drivers at e3, while the
-wordline is still high, and holds PRE and BOOST until e5. With it the testbench gives 13.71 pJ
+The next write sequence turned the precharge back on and released the write drivers at e3, while
+the wordline was still high, and held PRE and BOOST until e5. With it the testbench gives 13.71 pJ
 with WDE on buf_4 and 13.08 pJ with buf_2 (array 8.87 pJ, sequencer 4.22 pJ).
 The same split on this sequence (buf_2) puts 3.20 pJ in the bitlines against 1.32 pJ before. The
 precharge now recharges the low bitlines while the wordline is high and WAL is pumped, so the
@@ -169,10 +170,23 @@ precharge current runs on through the written cell's access and conducting devic
 of p3. The other parts move by less than 0.15 pJ each (boost 2.35, supplier logic 1.63, precharge
 buffers 0.69, write drivers 0.41, decoder 0.36, control lines 1.20, sequencer cells 2.16 pJ).
 
+Present write sequence
+----------------------
+
+The present sequence keeps the precharge off and the write drivers on until e4, pumps WAL for p1 to
+p3 and holds the wordline until e5, so the bitlines are recharged under the open wordline with WAL
+already released. The testbench gives 12.32 pJ (array 8.11 pJ, sequencer 4.21 pJ), 0.76 pJ less
+than the sequence above::
+
+    signoff sim signoff/enabis.toml energy --corner tt --at rng=0
+
+The split was not rerun for it.
+
 What is left
 ------------
 
-The write is 5.1 pJ above the row, 1.9 pJ of it from precharging under the open wordline. The plan's budget is missed mostly in blocks whose
+On the sequence before the present one the write was 5.1 pJ above the row, 1.9 pJ of it from
+precharging under the open wordline. The plan's budget is missed mostly in blocks whose
 loads are fixed by the circuit around them:
 
 * boost and supplier logic, about 4 pJ against 2.1 pJ, set by the supplier's capacitor ratio (the

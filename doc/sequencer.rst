@@ -104,27 +104,35 @@ high.
      - WLE and PCH_N rise.
      - SAE rises.
    * - e3
-     - WDE and PCH_N fall, so precharge returns the bitlines to VDD with the wordline still up.
+     - Nothing changes.
      - SAE rises.
      - WLE falls.
    * - e4
-     - WLE falls.
+     - WDE, PCH_N, PRE and BOOST fall, so precharge returns the bitlines to VDD and WAL is
+       released with the wordline still up.
      - WLE falls.
      - SAE falls, Q held.
    * - e5
-     - PRE and BOOST fall. READY rises.
+     - WLE falls. READY rises.
      - SAE and PCH_N fall, Q held. READY rises.
      - PCH_N falls. READY rises.
 
 A write closes its wordline on bitlines back at VDD. Otherwise the node between the access NMOS and
 the conducting PMOS of the side written 0 is cut off at 0 V and the falling wordline couples it
-below ground, where it stays (see :doc:`notes/cell_floating_p_node`). WAL stays pumped until e5, one
-phase after the wordline falls, so the wordline never sees a released WAL. So in a write precharge
-returns a phase before the wordline falls, and p3 is a read of the written cell with WAL still
-pumped. An access that follows at once starts at the next edge, while WAL is still settling, but the
-pre-bias NMOS is on from e5, so the bitlines driven at that e0 cannot kick a floating WAL. An N read is the L read one phase later. Its wordline rises with the precharge release
-rather than under precharge, because a read under precharge holds the low node up for the whole
-phase and the load gate couples that into the high node, which then sits above VDD.
+below ground, where it stays (see :doc:`notes/cell_floating_p_node`). The cell is written with WAL
+pumped and its bitline driven for two phases (p2 and p3), so that even a slow cell has its new 1
+well above the other inverter's trip point. At e4 the bitlines return and WAL is released together,
+and p4 is a read of the written cell while WAL goes back to ground. In L at ss, 0 C WAL reaches
+ground only 1.6 ns after e4, so the first nanosecond of the return still sees a pumped WAL. So in a
+write the wordline falls after WAL is released and after precharge returns.
+
+Reset must not be asserted during an access. It drops every line at once, and in p2 or p3 of a
+write the wordline then falls onto a bitline still near 0 V, which leaves the P node of the side
+written 0 below ground until the row is written again.
+
+An N read is the L read one phase later. Its wordline rises with the precharge release rather than
+under precharge, because a read under precharge holds the low node up for the whole phase and the
+load gate couples that into the high node, which then sits above VDD.
 
 The read mode (N or L) is the value of RNG at e0. Edge e5 leaves the sequencer in idle, and the next
 edge samples CE again, so back-to-back accesses start every six cycles. CE, WE, RNG, A and D must be

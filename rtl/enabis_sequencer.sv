@@ -90,20 +90,20 @@ module enabis_sequencer (
     assign read_n = ~write_q & ~RNG_Q;
     assign read_l = ~write_q &  RNG_Q;
 
-    assign PCH_N = (write_run &  phase[0])
+    assign PCH_N = (write_run & (phase[0] | phase[1]))
                  | (read_n    &  phase[2])
                  | (read_l    & (phase[1] | phase[2]));
 
-    assign WLE   = (write_run &  phase[1] & phase[2])
+    assign WLE   = (write_run &  phase[2])
                  | (read_n    &  phase[1] & phase[2])
                  | (read_l    &  phase[0] & phase[1]);
 
     assign SAE   = (read_n    &  phase[2] & ~phase[0])
                  | (read_l    &  phase[1] &  phase[2]);
 
-    assign WDE   = write_run &  phase[0];
-    assign PRE   = write_run & (phase[1] | phase[2]);
-    assign BOOST = write_run & (phase[1] | phase[2]);
+    assign WDE   = write_run & (phase[0] | phase[1]);
+    assign PRE   = write_run &  phase[1];
+    assign BOOST = write_run &  phase[1];
 
 endmodule
 

@@ -15,19 +15,25 @@ Cause
    dip below ground there is a miss.
 
 Fix
-   The write now returns both bitlines to VDD while the wordline is still up. At e3 WDE falls and
-   precharge turns on, the wordline falls at e4 and PRE and BOOST fall at e5, so WAL is still
-   pumped when the wordline closes (see :doc:`../sequencer` for the phases). PN follows BL up to
-   about one threshold below the wordline before the access NMOS turns off, so the falling edge
-   only takes it down from there, and the conducting PMOS then drains it towards DN and settles
-   it above ground.
+   The write now returns both bitlines to VDD while the wordline is still up (see
+   :doc:`../sequencer` for the phases). The cell is written for two phases, p2 and p3, with WAL
+   pumped and the bitline driven. At e4 WDE, PCH_N, PRE and BOOST fall together, and the wordline
+   falls at e5. PN follows BL up to about one threshold below the wordline before the access NMOS
+   turns off, so the falling edge only takes it down from there, and the conducting PMOS then
+   drains it towards DN. PN now settles at +0.13 V (ff, L) to +0.43 V (sf, N).
 
-   The bitline return is a read of the freshly written cell with WAL still pumped, so the
-   conducting PMOS is strong. The tight case is ss at 0 C, not ff, because there the written 1
-   has only reached 0.68 V (L) or 0.82 V (N) when the bitlines return. The low node is then lifted
-   to 0.54 V (L) and 0.49 V (N) while the high node goes on rising, and the smallest gap between
-   them is 0.26 V in L and 0.34 V in N. At ff, 85 C in L the low node is lifted to 0.37 V with
-   the high node at 1.5 V. The write_mismatch row covers it with cell mismatch at ss and sf.
+   p4 is a read of the freshly written cell while WAL returns to ground. A first version returned the
+   bitlines at e3, after one phase of writing, and kept WAL pumped until e5. At ss, 0 C the new 1
+   had then reached only 0.68 V (L) or 0.82 V (N), and the strong conducting PMOS lifted the low
+   node to 0.54 V and 0.49 V, leaving gaps of 0.26 V and 0.34 V. With mismatch one of 20 samples
+   at ss in N had not resolved by the end of the access (write_mismatch 3 of 4). With the extra
+   phase the new 1 stands at 1.00 V (ss, L) to 1.95 V (ff, N) when the bitlines return, the low
+   node rises to 0.23 V at ff in L and 0.35 V at ff in N, and the smallest gap is 1.0 V. WAL also
+   floats for three phases again (p1 to p3), as the lowest-clock budget assumes.
+
+   Because WAL is released while the wordline is up, the assist bench now takes VWAL from the
+   wordline's rise to the end of the write, which is PRE falling or the low bitline back above
+   10 % of VDD, whichever comes later, rather than to the wordline's fall.
 
    Returning the bitlines under the wordline also shows how a read kicks the high node. In an N
    read under precharge the read current lifts the low node to about 0.33 V and the gate of the
@@ -39,68 +45,41 @@ Fix
    1.98 V), so the wordline's lift of a floating bitline does not take it above VDD.
 
 Results
-   Assist bench, schematic, ``stress_idle`` in V. The column figure leaves out the sense
-   amplifier, whose output latch stack nodes N1 and N2 settle 0.12 to 0.31 V below ground after
-   a read in every run (see the pending list).
+   Assist bench, schematic, ``stress_idle`` in V, with the present write sequence and the sense
+   amplifier latch of :doc:`periph_latch_stack_nodes`. The before column is the sequence without
+   a bitline return.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
         - Before
-        - After, whole bench
-        - After, column only
+        - After
       * - tt, 27 C, N
         - 2.0747
-        - 2.0481
         - 1.8132
       * - ff, 85 C, N
         - 2.1787
-        - 2.2360
-        - 1.9812
+        - 1.9810
       * - ff, 0 C, N
         - 2.2095
-        - 2.2674
-        - 1.9805
+        - 1.9806
       * - ss, 0 C, N
         - 1.9647
-        - 1.8173
-        - 1.6359
+        - 1.6357
 
-   In L every corner stays below 1.55 V from the column. At ff in N the column still settles
-   1.2 mV above VDD two phases after WAL is released. WAL rises by 0.26 V at the release and the
-   channel charge of every cell's conducting PMOS lifts each high node by about 48 mV, which the
-   load takes back with a time constant of about 0.8 ns. The same tail was 1.9809 V with the old
-   sequence. Only a stronger load would shorten it, and the load length holds the write margin.
-   The bitlines also settle up to 0.4 mV above VDD at several phase ends at ff, as they did
-   before.
-
-   With cell and sense amplifier mismatch (read_margin, 20 samples, 0 C) every sample wrote 4 of 4
-   and read 4 of 4 at ss and sf in both ranges. The smallest split at SAE fell at ss in L from
-   68.6 mV to 55.3 mV over the same 20 draws, and from about 85 mV to 65 mV in the nominal assist
-   run, although the L read itself is unchanged. Before, the 0 side P node of the cell being read
-   sat 0.16 V below ground from its last write and drew charge from its bitline as the wordline
-   rose, which added about 20 mV to the split. That help is gone with the dip, so the L split now
-   sits under the 60 mV that the sense amplifier budget asks for. In N the smallest split is
-   165 mV at ss and 313 mV at sf.
-
-   The bitline return costs write energy. For the whole of p3 every column's written cell draws
-   read current from the precharge with WAL pumped. The energy bench at tt, 1.80 V gave 13.08 pJ
-   (array 8.87 pJ, sequencer 4.22 pJ) with this sequence and WDE on buf_2. With buf_4 the same
-   bench gave 13.71 pJ against 11.95 pJ for the old sequence (see
-   :doc:`periph_write_driver_precharge_fight`), so the fix adds about 1.7 pJ a write.
-
-   Read access at ss, 85 C, 1.62 V is now 2.14 ns (3.87 ns before), because the N wordline rises
-   one phase later while SAE keeps its edge, so the time from e0 to Q is unchanged. The pattern at
-   ff, 85 C, 1.50 V in L read 288 of 288 bits in 18.2 CPU minutes.
+   In L every corner stays below 1.55 V. At ff in N the row still misses by 1 mV, on the high
+   node of every cell of the column two phases after WAL is released. WAL rises by 0.26 V at the
+   release, and the channel charge of each cell's conducting PMOS lifts each high node by about
+   48 mV, which the 0.42/2.00 load takes back with a time constant of about 0.75 ns. After two
+   1.6 ns phases 1 mV is left. Only a stronger load would shorten it, and the load length holds
+   the write margin. Releasing WAL in two steps, BOOST at e4 and PRE a phase later, left the
+   cells at 1.9804 V but lifted stress_write at ff in N to 2.3162 V, past its row, and a floating
+   bitline to 1.9804 V, so it was not taken.
 
 The run
-   ``signoff sim CONFIG assist --corner C --at rng=R`` for every lock corner in both ranges and at
-   tt 0 C, ff 0 C, ss, sf 85 C and fs 0 C, where CONFIG is a copy of ``signoff/enabis.toml``
-   under its own name, before and after the change. The column figures come from the same
-   ``stress.raw`` with the sense amplifier's devices left out. The ss and ff waveforms of the
-   written cell are from the same runs. ``signoff sim CONFIG read_margin --corner C --at rng=R
-   --samples 20 -j 1`` at ss and sf (0 C) in both ranges, and at ss in L on a copy of the tree
-   before the change for the split comparison. ``signoff sim CONFIG read_access --corner ss
-   --at rng=0 --at temp=85``, ``signoff sim CONFIG energy --corner tt --at rng=0`` and ``signoff sim CONFIG pattern --corner ff --at rng=1`` after
-   ``make macro``.
+   ``signoff sim signoff/enabis.toml assist --corner C --at rng=R --samples 0`` at the corners
+   above, and the same on copies of the tree before the change. ``signoff sim
+   signoff/enabis.toml read_margin --corner C --at rng=R --samples 20 -j 1`` at ss and sf (0 C) in
+   both ranges and at ff. The two-step release was a scratch copy of the assist deck with PRE
+   one phase longer.

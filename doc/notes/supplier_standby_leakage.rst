@@ -12,8 +12,11 @@ Cause
    partner, and the three carry 110.8 nA of each supplier's 110.8 nA.
 
 Fix
-   Not applied here, since the supplier belongs to its owner. The three PMOS at 0.18 um bring the
-   macro to 0.93 nA a bit with stress_write at ff in N moving from 2.268 V to 2.273 V. At 0.25 um
+   The three PMOS at 0.18 um brought the macro to 0.93 nA a bit with stress_write at ff in N
+   moving from 2.268 V to 2.273 V on an earlier assist bench. With the present write sequence
+   and bench, XMP2 at 0.18 um lifts stress_write at ff in N from 2.2606 V to 2.2802 V, so only
+   XMP12 and XMP23 are 0.18 um now. The macro then draws 3.00 nA a bit, still over the stretch
+   row. At 0.25 um
    the macro reaches 0.53 nA a bit, but the slower ENABLE edges lift stress_write at ff in N to
    2.340 V, past its 2.3 V row, so 0.25 um is not usable without further work.
 

@@ -38,34 +38,35 @@ Fix
    the safe side of that edge.
 
 Results
-   Assist bench, schematic, worst corner of each row (the five lock corners in both ranges, and
-   ff at 0 C). The sequence for both columns is the one of :doc:`cell_floating_p_node`. The
-   middle column has the new sequence on the old supplier and the old bench loads.
+   Assist bench, schematic, worst corner of each row over the five lock corners in both ranges
+   and ff at 0 C. Before is the old supplier, bench and sequence. After is this supplier and bench
+   with the write sequence of :doc:`cell_floating_p_node`.
 
    .. list-table::
       :header-rows: 1
 
       * - Row
         - Before
-        - New sequence only
         - After
       * - stress_write (V)
         - 2.2777 (ff, 0 C, N)
-        - 2.2777 (ff, 0 C, N)
-        - 2.2605 (ff, N)
+        - 2.2606 (ff, N)
       * - vwal (VDD)
         - 0.0260 (fs, L)
-        - 0.0287 (fs, L)
-        - 0.0242 (fs, L)
+        - 0.0256 (fs, L)
       * - vwal in N (VDD)
         - 0.0153 (ss)
-        - 0.0153 (ss)
-        - 0.0097 (fs)
+        - 0.0089 (ss)
 
-   The worst stress_write pair is now XMN4 (SHIFT against WAL) at 2.2605 V, 40 mV under the row,
-   and the cells' conducting PMOS sit at 2.194 V. The vwal row keeps 0.0058 VDD.
+   The worst stress_write pair is now XMN4 (SHIFT against WAL) at 2.2606 V, 39 mV under the row,
+   and the cells' conducting PMOS sit at 2.194 V. The vwal row keeps 0.0044 VDD. The window now
+   runs from the wordline's rise to PRE falling or the low bitline back above 10 % of VDD,
+   whichever comes later, because the write releases WAL before its wordline falls and WDE falls
+   after PRE. Closed at PRE alone it read 0.0224 VDD at fs in L, and the intermediate sequence
+   that returned the bitlines with WAL still pumped, measured to the wordline's fall, gave
+   0.0242 VDD.
 
 The run
    ``signoff sim CONFIG assist --corner C --at rng=R``, one corner at a time, on trial copies of
    the supplier in a scratch configuration, then on the final netlist at every lock corner in both
-   ranges and at ff 0 C.
+   ranges and at ff 0 C. CONFIG is a copy of ``signoff/enabis.toml`` under its own name.
