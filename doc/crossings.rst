@@ -432,3 +432,37 @@ judged wrongly: the copied bench was held to no row, and the read_access row of 
 L figures. Both were corrected in the script and the table was written again from the kept output
 of the same runs with ``python3 scripts/crossings.py --table-only``, which is the table recorded
 here.
+
+Assist rerun on the present circuits
+------------------------------------
+
+The assist bench was run again at the five added crossings in both ranges after the write
+sequence, the VWAL window and the sense amplifier latch changed (schematic, nominal)::
+
+    signoff sim scripts/crossings.toml assist --corner CORNER --at rng=R --samples 0 -j 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N: vwal_error (VDD), stress_write, stress_idle (V)
+     - L: vwal_error (VDD), stress_write, stress_idle (V)
+   * - ff_low_supply
+     - 0.0086, 1.863, 1.631
+     - 0.0146, 1.772, 1.338
+   * - sf_hot
+     - 0.0076, 1.835, 1.647
+     - 0.0139, 1.747, 1.304
+   * - fs_cold
+     - 0.0101, 1.859, 1.638
+     - 0.0212, 1.778, 1.302
+   * - ss_mim_low
+     - 0.0078, 1.879, 1.636
+     - 0.0164, 1.774, 1.304
+   * - ff_mim_low
+     - 0.0093, 2.237, **1.981, missed stress_idle**
+     - 0.0190, 1.987, 1.549
+
+stress_idle at ff_mim_low in N is now 1.981 V, the 1 mV miss of the cells' high nodes that the
+stress_idle row lists at the locked ff corner. The sense amplifier's share of the earlier 2.236 V
+is gone. The other assist figures stay inside their rows at every added crossing.

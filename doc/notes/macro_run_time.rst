@@ -36,13 +36,14 @@ Fix
    column is drawn, what Magic writes for the deep n-well must get the same treatment.
 
 Time-step ceiling
-   The macro benches keep ``.tran 100p``. The L pattern at tt with ceilings of 250 ps and 500 ps
-   (ngspice alone, one thread) took 9,864 and 8,724 time points, where a 100 ps ceiling alone sets at least 11,750, and its
-   transient analysis 961 and 900 CPU s, so the ceiling buys at most 10 % of an L run: most
-   points are placed by the truncation error at the clock and control edges, not by the
-   ceiling. Both read 288 of 288 bits. The set-up time above was the larger share.
-
+   The L pattern at tt with ceilings of 250 ps and 500 ps (ngspice alone, one thread) took 9,864
+   and 8,724 time points, where a 100 ps ceiling alone sets at least 11,750, and its transient
+   analysis 961 and 900 CPU s. Most points are placed by the truncation error at the clock and
+   control edges, not by the ceiling. Both read 288 of 288 bits. The macro benches take 250 ps in
+   L. In N a 200 ps ceiling took the tt pattern from 14.5 to 13.6 CPU minutes in two runs side by
+   side on the same circuits, both 288 of 288, so N keeps 100 ps.
 The runs
    The pattern deck that ``signoff sim`` writes at tt and ff in L, run by ngspice alone in a
    scratch folder with ``set num_threads=1`` and ``rusage all``, whole with ``.tran 100p {226*tclk} 0 250p`` and
-   ``0 500p``. The diode alone at ff, 85 C in a small deck comparing the kit's card with the copy.
+   ``0 500p``. In N, ``signoff sim`` of the pattern at tt on the project configuration and on a
+   copy whose deck has a 200 ps ceiling. The diode alone at ff, 85 C in a small deck comparing the kit's card with the copy.

@@ -62,21 +62,26 @@ read_mismatch and write_mismatch 20.
 
 | Row | Limit | Result | Bench, corner and range |
 |---|---|---|---|
-| pattern_typical | 288 bits | 288 in N (14.0 CPU minutes) and 288 in L (17.3 CPU minutes) | pattern, tt, 27 C, `signoff sim signoff/enabis.toml pattern --corner tt --at rng=0` and `rng=1` |
-| pattern | 288 bits at every corner | 288 in L at tt, ss (19.0 CPU minutes), ff (18.2) and fs (21.2, at the earlier 100 ps step ceiling), 288 in N at tt; the other corners are judged by CI | pattern, each corner alone |
+| pattern_typical | 288 bits | 288 in N (14.5 CPU minutes) and 288 in L (16.7 CPU minutes) | pattern, tt, 27 C, `signoff sim signoff/enabis.toml pattern --corner tt --at rng=0` and `rng=1` |
+| pattern | 288 bits at every corner | 288 at tt, ss and sf in both ranges (ss 14.1 and 17.5, sf 15.3 and 19.4 CPU minutes in N and L); ff and fs are judged by CI | pattern, each corner alone, five or fewer runs side by side |
 | read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C), CI | snm, 1.30 V, five corners, 0 and 85 C |
 | write margin N, mean - 4 sigma | >= 100 mV | 185 mV (lowest mean 320.5 mV at sf, highest sigma 34.0 mV at tt), CI | write_margin, 1.62 V, 0 C, five corners |
 | write margin L, mean - 4 sigma | >= 100 mV | 312 mV (lowest mean 397.9 mV at ss, highest sigma 21.4 mV at ss), CI | write_margin, 1.30 V, 0 C, five corners |
-| vwal | <= 0.03 VDD | 0.0242 VDD worst (fs, L), 0.0058 VDD of margin | assist, five corners, both ranges, one run a corner |
-| stress_write | <= 2.3 V | 2.2605 V worst (ff, N), 40 mV of margin | assist, one run a corner |
-| stress_idle | <= 1.98 V | **2.236 V at ff 85 C and 2.267 V at ff 0 C in N, missed**, from the sense amplifier's latch stack nodes; the column alone reads 1.981 V at ff in N | assist, one run a corner |
-| read_access | <= 4.0 ns | 2.14 ns, 1.86 ns of margin | read_access, ss, 85 C, 1.62 V, alone |
-| read_access_low (stretch) | <= 6.0 ns | **6.15 ns, missed** | read_access, ss, 0 C, 1.30 V (crossing run) |
-| read_mismatch | 4 of 4 reads | 4 in every sample | read_margin, ss, 0 C, both ranges, 20 samples alone |
-| write_mismatch (project row) | 4 of 4 writes | 4 in every sample | read_margin, ss and sf, 0 C, both ranges, 20 samples alone |
-| write_energy | <= 8 pJ | **13.08 pJ, missed** (breakdown in doc/energy.rst) | energy, tt, 1.8 V, alone |
-| standby_leakage (stretch) | <= 2 nA a bit | **7.44 nA, missed** (breakdown in doc/leakage.rst) | leakage, ff, 85 C, 1.98 V |
-| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.6 mV in N, 5.9 mV in L, CI | sense_offset, tt |
+| vwal | <= 0.03 VDD | 0.0256 VDD worst (fs, L), 0.0044 VDD of margin | assist, fs, L, alone |
+| stress_write | <= 2.3 V | 2.2606 V worst (ff, N), 39 mV of margin | assist, ff, N, alone |
+| stress_idle | <= 1.98 V | **1.9810 V at ff 85 C and 1.9806 V at ff 0 C in N, missed** by 1 mV, on the cells' high nodes two phases after WAL is released | assist, ff, N, 85 and 0 C, alone |
+| read_access | <= 4.0 ns | 2.01 ns, 1.99 ns of margin | read_access, ss, 85 C, 1.62 V, alone |
+| read_access_low (stretch) | <= 6.0 ns | **6.37 ns, missed** | read_access, ss, 0 C, 1.30 V, alone |
+| read_mismatch | 4 of 4 reads | 4 in every sample | read_margin, ss, 0 C, N alone; L by CI |
+| write_mismatch (project row) | 4 of 4 writes | 4 in every sample at ss in N; the other corners by CI | read_margin, ss and sf, 0 C, both ranges, 20 samples |
+| write_energy | <= 8 pJ | **12.32 pJ, missed** (breakdown in doc/energy.rst) | energy, tt, 1.8 V, alone |
+| standby_leakage (stretch) | <= 2 nA a bit | **3.00 nA, missed** (breakdown in doc/leakage.rst) | leakage, ff, 85 C, 1.98 V, alone |
+| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.63 mV in N, 5.91 mV in L | sense_offset, tt, alone |
+
+Margin that each binding row keeps on the schematic for the wiring of the drawn column: stress_write
+39 mV, vwal 0.0044 VDD, read_access 1.99 ns. Extra wire capacitance on WAL makes VWAL shallower,
+which eats the vwal margin and eases stress_write, so vwal is the row to watch when the column is
+extracted.
 
 The cell's read current and write floor are in doc/cell_record.rst, the write energy and standby
 current by block in doc/energy.rst and doc/leakage.rst, and the crossing runs outside CI
@@ -91,9 +96,11 @@ with ngspice's default solver and 40 s for 30 ns with KLU, which the macro bench
 pattern runs at 27 and 85 C used to stall in the first write's boost phase. The cause was the
 series resistance of the kit's WAL well diode card, and the supplier now carries the card without
 it (doc/notes/macro_run_time.rst). The macro benches take a 250 ps step ceiling in L and 100 ps in
-N. A pattern run alone takes 14 CPU minutes in N (tt) and 17 to 19 in L (tt, ff, ss), against
-budgets of 10 and 20. Each macro run holds up to 4 GB, so `make check` runs signoff with five jobs
-at most. CI prints its wall time.
+N. An N pattern run takes 14.5 CPU minutes at tt beside four other
+simulations (14.0 alone on the circuits before), and an L run 17 to 19 (tt, ff, ss), against
+budgets of 10 and 20. A 200 ps ceiling in N took 13.6 CPU minutes side by side with the 100 ps
+run, so N runs are set by their edges and keep 100 ps. Each macro run holds about 3 GB, so `make
+check` runs signoff with five jobs at most. CI prints its wall time.
 
 ## Running it
 
