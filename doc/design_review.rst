@@ -163,9 +163,9 @@ and what the design now does about them:
        (5.72 fF and 2.32 pA at ff, 85 C for the diode alone, where the kit's card shows 0 A).
        No meter is left in the product netlist: the energy bench includes its own copy of the
        macro with the sequencer's meter.
-     - Rows pattern and pattern_typical at every corner in both ranges. Before the CI run: L at
-       tt, ff, ss and fs and N at tt read 288 of 288 (``signoff sim`` of the pattern bench at each
-       corner, schematic). :doc:`notes/macro_run_time`.
+     - Rows pattern and pattern_typical at every corner in both ranges, 288 of 288 at all five
+       corners in both ranges in the CI run of commit cbdea1d (schematic).
+       :doc:`notes/macro_run_time`.
    * - L2
      - blocks
      - stress_idle in N: a P node of a cell written 0 is coupled 0.16 to 0.24 V below ground by
@@ -201,7 +201,8 @@ and what the design now does about them:
      - L1 cured. The step ceiling is 250 ps in L and 100 ps in N: at tt in L it took the run from
        21.5 to 17.3 CPU minutes with 288 of 288 bits both ways. 500 ps gained only a few percent
        more. N runs are set by their edges, not by the ceiling.
-     - CI wall time printed by .ci/run, run times in the README; cpu_time pending for N.
+     - CI wall time printed by .ci/run (2,529 s for commit cbdea1d), run times in the README;
+       cpu_time pending for N (14.5 CPU minutes against 10).
 
 Review of the changed write sequence
 ------------------------------------

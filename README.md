@@ -55,28 +55,29 @@ doc/cell_record.rst.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet). Rows marked CI were printed by
-the earlier CI sign-off run, `signoff run signoff/enabis.toml` from `make check`, on circuits that
-these rows do not depend on since. The others name the single-corner `signoff sim` run that made
-them on the present circuits. Margin rows take 30 fixed-seed mismatch samples at each corner,
-read_mismatch and write_mismatch 20.
+the CI sign-off run of commit cbdea1d (`bash .ci/run` on a clean clone with an empty HOME, which
+calls `make check` and so `signoff run signoff/enabis.toml`). It ended SIGNOFF OPEN, every failure
+on the pending list, in 2,529 s of wall time on 8 cores. Rows without CI name the single-corner
+`signoff sim` run that made them on the same circuits. Margin rows take 30 fixed-seed mismatch
+samples at each corner, read_mismatch and write_mismatch 20.
 
 | Row | Limit | Result | Bench, corner and range |
 |---|---|---|---|
-| pattern_typical | 288 bits | 288 in N (14.5 CPU minutes) and 288 in L (16.7 CPU minutes) | pattern, tt, 27 C, `signoff sim signoff/enabis.toml pattern --corner tt --at rng=0` and `rng=1` |
-| pattern | 288 bits at every corner | 288 at tt, ss and sf in both ranges (ss 14.1 and 17.5, sf 15.3 and 19.4 CPU minutes in N and L); ff and fs are judged by CI | pattern, each corner alone, five or fewer runs side by side |
+| pattern_typical | 288 bits | 288 in N and in L, CI; alone 14.5 CPU minutes in N and 16.7 in L | pattern, tt, 27 C |
+| pattern | 288 bits at every corner | 288 at all five corners in both ranges, CI; alone ss 14.1 and 17.5, sf 15.3 and 19.4 CPU minutes in N and L | pattern, each corner |
 | read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C), CI | snm, 1.30 V, five corners, 0 and 85 C |
 | write margin N, mean - 4 sigma | >= 100 mV | 185 mV (lowest mean 320.5 mV at sf, highest sigma 34.0 mV at tt), CI | write_margin, 1.62 V, 0 C, five corners |
 | write margin L, mean - 4 sigma | >= 100 mV | 312 mV (lowest mean 397.9 mV at ss, highest sigma 21.4 mV at ss), CI | write_margin, 1.30 V, 0 C, five corners |
-| vwal | <= 0.03 VDD | 0.0256 VDD worst (fs, L), 0.0044 VDD of margin | assist, fs, L, alone |
-| stress_write | <= 2.3 V | 2.2606 V worst (ff, N), 39 mV of margin | assist, ff, N, alone |
-| stress_idle | <= 1.98 V | **1.9810 V at ff 85 C and 1.9806 V at ff 0 C in N, missed** by 1 mV, on the cells' high nodes two phases after WAL is released | assist, ff, N, 85 and 0 C, alone |
-| read_access | <= 4.0 ns | 2.01 ns, 1.99 ns of margin | read_access, ss, 85 C, 1.62 V, alone |
-| read_access_low (stretch) | <= 6.0 ns | **6.37 ns, missed** | read_access, ss, 0 C, 1.30 V, alone |
-| read_mismatch | 4 of 4 reads | 4 in every sample | read_margin, ss, 0 C, N alone; L by CI |
-| write_mismatch (project row) | 4 of 4 writes | 4 in every sample at ss in N; the other corners by CI | read_margin, ss and sf, 0 C, both ranges, 20 samples |
-| write_energy | <= 8 pJ | **12.32 pJ, missed** (breakdown in doc/energy.rst) | energy, tt, 1.8 V, alone |
-| standby_leakage (stretch) | <= 2 nA a bit | **3.00 nA, missed** (breakdown in doc/leakage.rst) | leakage, ff, 85 C, 1.98 V, alone |
-| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.63 mV in N, 5.91 mV in L | sense_offset, tt, alone |
+| vwal | <= 0.03 VDD | 0.0256 VDD worst (fs, L), 0.0044 VDD of margin, CI | assist, five corners, both ranges |
+| stress_write | <= 2.3 V | 2.2606 V worst (ff, N), 39 mV of margin, CI | assist, five corners, both ranges |
+| stress_idle | <= 1.98 V | **1.9810 V at ff 85 C and 1.9806 V at ff 0 C in N, missed** by 1 mV, on the cells' high nodes two phases after WAL is released, CI (85 C) and alone (0 C) | assist, ff, N, 85 and 0 C |
+| read_access | <= 4.0 ns | 2.01 ns, 1.99 ns of margin, CI | read_access, ss, 85 C, 1.62 V |
+| read_access_low (stretch) | <= 6.0 ns | **6.37 ns, missed**, CI | read_access, ss, 0 C, 1.30 V |
+| read_mismatch | 4 of 4 reads | 4 in every sample, CI | read_margin, ss, 0 C, both ranges, 20 samples |
+| write_mismatch (project row) | 4 of 4 writes | 4 in every sample, CI | read_margin, ss and sf, 0 C, both ranges, 20 samples |
+| write_energy | <= 8 pJ | **12.32 pJ, missed** (breakdown in doc/energy.rst), CI | energy, tt, 1.8 V |
+| standby_leakage (stretch) | <= 2 nA a bit | **3.00 nA, missed** (breakdown in doc/leakage.rst), CI | leakage, ff, 85 C, 1.98 V |
+| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.63 mV in N, 5.91 mV in L, CI | sense_offset, tt |
 
 Margin that each binding row keeps on the schematic for the wiring of the drawn column: stress_write
 39 mV, vwal 0.0044 VDD, read_access 1.99 ns. Extra wire capacitance on WAL makes VWAL shallower,
@@ -100,7 +101,8 @@ N. An N pattern run takes 14.5 CPU minutes at tt beside four other
 simulations (14.0 alone on the circuits before), and an L run 17 to 19 (tt, ff, ss), against
 budgets of 10 and 20. A 200 ps ceiling in N took 13.6 CPU minutes side by side with the 100 ps
 run, so N runs are set by their edges and keep 100 ps. Each macro run holds about 3 GB, so `make
-check` runs signoff with five jobs at most. CI prints its wall time.
+check` runs signoff with five jobs at most. CI prints its wall time, 2,529 s for commit cbdea1d,
+of which the ten pattern runs took about 36 minutes in two waves of five.
 
 ## Running it
 
