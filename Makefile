@@ -4,7 +4,8 @@ PYTHON   ?= python3
 YOSYS    ?= yosys
 SIGNOFF  ?= signoff
 CONFIG   := signoff/enabis.toml
-# A macro run holds up to 4 GB, so sign-off runs at most five at once
+# A macro run holds about 3 GB, and five at once leave room on the 24 GB machine for the smaller
+# benches beside them
 JOBS     ?= 5
 
 RNG      ?= N
