@@ -4,6 +4,7 @@ PYTHON   ?= python3
 YOSYS    ?= yosys
 SIGNOFF  ?= signoff
 CONFIG   := signoff/enabis.toml
+COLUMN_CONFIG := signoff/enabis_column.toml
 # A macro run holds about 3 GB, and five at once leave room on the 24 GB machine for the smaller
 # benches beside them
 JOBS     ?= 5
@@ -19,8 +20,9 @@ MACRO    := build/macro/enabis_macro.spice
 METERED  := build/macro/enabis_macro_metered.spice
 SEQUENCER_V     := build/macro/enabis_sequencer.v
 SEQUENCER_SPICE := build/macro/enabis_sequencer.spice
+GDS      := build/gds/enabis_column.gds
 
-.PHONY: all tables sizes macro sim margins check test clean
+.PHONY: all tables sizes macro layout gdstk sim margins check test clean
 
 all: macro
 
@@ -48,6 +50,20 @@ $(METERED): $(SEQUENCER_SPICE) scripts/make_macro.py $(wildcard cells/*.spice)
 
 macro: $(MACRO) $(METERED)
 
+# Drawn column and its own sign-off
+# gdstk comes from PyPI, into the Python that make runs. The variable lets pip install into a
+# distribution's own Python too, which refuses it otherwise.
+gdstk:
+	@$(PYTHON) -c "import gdstk" 2>/dev/null || \
+	    PIP_BREAK_SYSTEM_PACKAGES=1 $(PYTHON) -m pip install --quiet gdstk
+
+$(GDS): $(wildcard layout/*.py) | gdstk
+	mkdir -p build/gds
+	$(PYTHON) layout/enabis_column.py $@
+
+layout: $(GDS)
+	$(SIGNOFF) run $(COLUMN_CONFIG)
+
 # Pattern on the whole macro at one corner
 sim: macro
 	$(SIGNOFF) sim $(CONFIG) pattern --corner $(CORNER) --at rng=$(rng_value) $(temp_at)
@@ -65,8 +81,12 @@ crossings: macro
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: macro test
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# Both configurations run even when the first fails, so CI shows every open item.
+check: macro test $(GDS)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	$(SIGNOFF) run $(COLUMN_CONFIG) -j $(JOBS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

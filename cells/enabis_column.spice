@@ -22,11 +22,4 @@ XCELL15 BL BLB WL15 WAL VDD VSS enabis_cell8t
 * bias supplier
 XSUPPLY PRE BOOST RNG WAL VDD VSS enabis_supplier
 
-* wire estimates over the 16-cell run of 60 um on met2
-* bitlines at 0.12 fF/um (minimum width, fringe and the neighbour line)
-CBL BL VSS 7.2f
-CBLB BLB VSS 7.2f
-* WAL at 0.20 fF/um, between VSS shields on both sides
-CWAL WAL VSS 12f
-
 .ends enabis_column

@@ -24,27 +24,15 @@ XMN4 SHIFT_N SHIFT WAL WAL sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 as=0.1218 ad=0.
 * 2.00/0.15: WAL is back within 2 mV of ground 0.8 ns after PRE falls at tt
 XMN5 VSS SHIFT_N WAL WAL sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
-* WAL p-well in its deep n-well
-* estimated well of 4 um x 3.5 um around XMN4 and XMN5
-* The kit's card sets rs = 900e-12, which ngspice divides by the area, and the 64 pOhm left in
-* series loses the diode's balance to rounding and stalls the macro in L at 27 and 85 C. This is
-* the card of libs.tech/combined/continuous/models_diodes.spice with rs = 0, as the kit's own
-* ngspice copy of pw2dn_noresistor has it, so junction capacitance and leakage are unchanged.
-DDW WAL VDD enabis_pw2dn area=14 pj=15
-.model enabis_pw2dn d level=3 tlevc=1 area=1e12
-+ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-+ js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0 ik={2.08e-009/1e-12} ikr=0
-+ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 trs=0 eg=1.17 xti=3.0 tref=30
-+ tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0 lm=0 lp=0 wm=0 wp=0
-+ xm=0 xoi=10000 xom=10000 xp=0 xw=0
+* Magic extracts the WAL p-well to deep n-well junction as a capacitance, not as a diode.
 
 * pre-bias gate detector
-* The weak pull-up puts the trip point near 0.1 V, so OFF rises only once SHIFT_N is below the
-* NMOS threshold and the pre-bias NMOS can no longer short the boost to ground
+* OFF rises only once SHIFT_N is 0.03 V (ss) to 0.2 V (ff) above WAL, below the NMOS threshold, so
+* the pre-bias NMOS can no longer short the boost to ground. XMP6 at 0.15: at 0.30 OFF rose 0.7 ns
+* after SHIFT_N fell at ss 0 C in N on the extracted column, and WAL reached its level after the
+* wordline
 XMN6 OFF SHIFT_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XMP6 OFF SHIFT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XMP6 OFF SHIFT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
 * boost gates, open only once the pre-bias NMOS is off
 * Cb0 is driven in both ranges, Cb1 only with RNG high and held at VDD otherwise.
@@ -71,16 +59,18 @@ XMN23 ENABLE1 GATE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 XMP23 ENABLE1 GATE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 
 * capacitor drivers
-* 1.00/2.00 for Cb0, the trim and 7 fF of wire, and twice that for the two units of Cb1. WAL
-* reaches its level 0.75 phase after PRE at ss 0 C 1.62 V, a quarter phase before the wordline
+* 1.00/2.00 for Cb0, its trim and 14 fF of extracted wire, and twice that for the two units of
+* Cb1. On the extracted column WAL is within 5 % of its level 0.86 phase after PRE at ss 0 C
+* 1.62 V, 0.09 phase before the wordline
 XMN13 DRIVE0 ENABLE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XMP13 DRIVE0 ENABLE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XMN24 DRIVE1 ENABLE1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XMP24 DRIVE1 ENABLE1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 
 * MIM units over the array, WAL on the top plate
-* One 4 x 4 um unit is 34.4 fF (2 fF/um2 with 0.15 um of edge growth). With 69 fF outside the
-* MIM, T is 352 fF and the MIM share 0.80, so Cb0/T is 0.098 and (Cb0 + Cb1)/T 0.29.
+* One 4 x 4 um unit is 34.4 fF (2 fF/um2 with 0.15 um of edge growth). The drawn column puts about
+* 110 fF on WAL outside the MIM (cell gates, and 37 fF of array and 14 fF of capacitor-block
+* wiring), so T is about 400 fF and the MIM share 0.73.
 XCB0 WAL DRIVE0 sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 XCB1A WAL DRIVE1 sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 XCB1B WAL DRIVE1 sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
@@ -91,15 +81,11 @@ XCL3 WAL VSS sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 XCL4 WAL VSS sky130_fd_pr__cap_mim_m3_1 w=4.00 l=4.00
 
 * injection trims on the driven plates
-* Turning the pre-bias NMOS off leaves WAL 18 to 24 mV above ground in every corner and range.
-* One 8.0 fF trim with Cb0 took that back but left N 0.007 VDD deep and L 0.009 VDD shallow over
-* the corners, so 6.0 fF goes with Cb0 and 4.8 fF with Cb1, which only L drives. Cb0 and Cb1
-* stay whole units.
-XCC WAL DRIVE0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-XCC1 WAL DRIVE1 sky130_fd_pr__cap_mim_m3_1 w=1.40 l=1.40
-
-* driven plate wires, estimated as 30 um of met3 at 0.2 fF/um plus 1 fF of bottom plate a unit
-CDRIVE0 DRIVE0 VSS 7f
-CDRIVE1 DRIVE1 VSS 8f
+* Turning the pre-bias NMOS off leaves WAL 18 to 24 mV above ground in every corner and range, and
+* the extracted wiring on WAL left tt 0.008 VDD shallow in N and 0.015 in L with the 6.0 and
+* 4.8 fF trims of the schematic. 10.4 fF goes with Cb0 and 9.2 fF with Cb1, which only L drives.
+* Cb0 and Cb1 stay whole units.
+XCC WAL DRIVE0 sky130_fd_pr__cap_mim_m3_1 w=2.13 l=2.13
+XCC1 WAL DRIVE1 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
 
 .ends enabis_supplier

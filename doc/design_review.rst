@@ -38,8 +38,11 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
      - The sequencer drives the bitlines at p0 while WAL is grounded, and raises PRE and BOOST at p1.
        VSS shields on both sides of WAL in the drawn column.
      - Bench ``assist`` at every corner in both ranges, writing both values (rows vwal,
-       stress_idle); vwal is 0.025 VDD at worst (fs, L). The shields come with the drawn column
-       (not built yet).
+       stress_idle), and row column_vwal of ``signoff/enabis_column.toml``, both on the extracted
+       column, whose VSS shields on met2 flank WAL over its whole length. The extraction leaves
+       1.0 fF from each bitline to WAL over the column (against 3.6 to 8.6 fF in the case).
+       vwal on the extracted column is 0.0205 VDD at worst (fs, L) in ``signoff sim
+       signoff/enabis.toml assist`` at each corner and range (:doc:`layout`).
    * - R4
      - blocks
      - stress_idle at ff, 1.98 V: channel charge from precharge release and wordline coupling lift a
@@ -64,7 +67,11 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
        built from one 4 x 4 um unit. One exception: an 8 fF trim MIM driven with Cb0 takes back the
        pre-bias injection, and its geometry differs from the unit, so its share does not track the
        MIM corner exactly.
-     - Row vwal at every corner in both ranges; the crossings runs (not built yet).
+     - Row vwal at every corner in both ranges on the extracted column, and row column_vwal.
+       The drawn column has the eight 4 x 4 um units in one orientation, ordered so that the
+       centres of the DRIVE0 and DRIVE1 groups equal the centre of all units (:doc:`layout`).
+       The extracted wiring put about 110 fF of T outside the MIM, so the share is 0.73, not
+       0.8, and the trims were resized (D1 below). The crossings runs were made on the schematic.
    * - R7
      - risks
      - Level shifter NMOS sources on WAL in the grounded substrate forward-bias by 0.45 V in L at ff,
@@ -322,3 +329,46 @@ broke a row. What it showed:
 The same review measured one column's write access in the assist bench at tt, 1.80 V at 2.31 to
 2.35 pJ, against 2.36 to 2.40 pJ with the S sequence, and a smallest split of 51.3 mV at ss in L
 over 20 samples, against 51.0 mV with the S sequence.
+
+Review of the drawn column
+--------------------------
+
+Drawing and extracting the column raised the cases below. Each was found with ``signoff sim
+signoff/enabis.toml assist`` (or read_access, read_margin) at one corner on the extracted
+column, and each fix was checked the same way at every corner and range of the assist bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - blocks
+     - WAL carries 68 fF of extracted wiring against 12 fF estimated. VWAL fell to -0.092 VDD (N)
+       and -0.285 VDD (L) at tt, and vwal missed at fs in L (0.0393 VDD).
+     - Trims resized, XCC to 2.13 um and XCC1 to 1.99 um (:doc:`notes/layout_wal_wiring`).
+     - Rows vwal and column_vwal at every corner in both ranges, extracted.
+   * - D2
+     - blocks
+     - The falling bitline couples a floating P node of every unselected row 0.14 V down through
+       0.108 fF of wiring, to -0.097 V. stress_idle 2.0765 V at ff in N.
+     - Access contacts at opposite ends, PN contact on a longer drain, bitline via below the
+       wordline; coupling 0.033 fF (:doc:`notes/layout_pn_bitline_coupling`).
+     - Row stress_idle at ff in N (1.9826 V, back to the cells' high nodes, pending as before).
+   * - D3
+     - blocks
+     - The detector that gates the boost rose late against the extracted wiring, and WAL was
+       still falling when the wordline rose at ss in N (vwal 0.0297 VDD).
+     - XMP6 at 0.15 um (:doc:`notes/supplier_off_detector_late`).
+     - Row vwal at ss in N (0.0113 VDD); the boost-before-release case at ff shows no loss.
+   * - D4
+     - risks
+     - Magic writes no diode for the WAL p-well, only its 1.6 fF to the deep n-well, so the
+       junction's leakage while WAL floats is no longer simulated.
+     - None. The junction is reverse biased whenever WAL is below ground. Its leakage was not
+       measured on the drawn well.
+     - Not covered by a run on the extracted column.

@@ -23,7 +23,14 @@ Fix
    every cell without mismatch. Four columns then ran in 6 s and eight in 13 s. The assist bench
    still writes 0 into every row first and counts VWAL and stress only from the first real access.
 
+   The drawn cell carries the same bias in its geometry: a li plate on DN beside the VDD tap gives
+   DN 2.06 fF of extracted wiring against 1.91 fF on DNB in every row, and the schematic no longer
+   has the two estimates. The pattern at tt in N on the extracted column reads 288 of 288 bits
+   with Q at 0 after reset in 15.6 CPU minutes.
+
 The runs
    ``signoff sim signoff/enabis.toml assist --corner ff --at rng=0`` and ``--corner ss --at rng=1``;
    the macro slice at ss in L; the scratch column decks with 1, 2, 4 and 8 columns at ss, 0 C,
    1.30 V, 30 ns, before and after the fix.
+   ``signoff sim signoff/enabis.toml pattern --corner tt --at rng=0`` with the column's layout in
+   the configuration, and the DN and DNB wiring from its extraction.

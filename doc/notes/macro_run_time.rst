@@ -32,8 +32,9 @@ Fix
    pw2dn_noresistor card has it, and every other term unchanged. The capacitance and the
    reverse current of the diode alone are those above. The L pattern at tt, 27 C, 1.40 V now
    reads 288 of 288 bits with Q at 0 after reset, in 21.5 CPU minutes
-   (``signoff sim signoff/enabis.toml pattern --corner tt --at rng=1``, schematic). When the
-   column is drawn, what Magic writes for the deep n-well must get the same treatment.
+   (``signoff sim signoff/enabis.toml pattern --corner tt --at rng=1``, schematic). The drawn
+   column has no diode card at all: Magic extracts the WAL p-well to deep n-well junction as a
+   capacitance, so the schematic dropped the diode too.
 
 Time-step ceiling
    The L pattern at tt with ceilings of 250 ps and 500 ps (ngspice alone, one thread) took 9,864

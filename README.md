@@ -12,8 +12,10 @@ so that the PMOS passes a strong low. The range pin RNG selects the assist level
 | L | 1 | 1.30 to 1.50 V | -0.30 VDD |
 
 Every analog block is hand-written SPICE on the kit's devices, and the access sequencer is
-SystemVerilog synthesised onto sky130_fd_sc_hd. The whole macro, with the sequencer as kit cells,
-writes and reads its pattern in ngspice.
+SystemVerilog synthesised onto sky130_fd_sc_hd. The column (16 bit cells with their bias supplier
+and its MIM capacitors) is drawn with gdstk, and every bench that holds it simulates its Magic
+extraction. The whole macro, with the sequencer as kit cells, writes and reads its pattern in
+ngspice. The drawn column is described in doc/layout.rst.
 
 ```
             A[3:0]  D[15:0]  CE WE RNG  CLK RST_N
@@ -106,13 +108,15 @@ of which the ten pattern runs took about 36 minutes in two waves of five.
 
 ## Running it
 
-The project needs ngspice, Yosys, Python 3 with NumPy, the sky130A PDK under `PDK_ROOT`, and
-`signoff`, the sign-off command installed on the build machine. Only a `signoff run` whose last line
+The project needs ngspice, Yosys, Magic, netgen, KLayout, Python 3 with NumPy and gdstk (make
+installs gdstk from PyPI when it is missing), the sky130A PDK under `PDK_ROOT`, and `signoff`, the
+sign-off command installed on the build machine. Only a `signoff run` whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands on the pending list,
 `signoff/pending`, which CI prints.
 
     make sim RNG=L CORNER=ss TEMP=0    # the pattern on the whole macro at one corner
-    make check                         # unit tests and the whole sign-off run
+    make layout                        # draws the column and runs its own sign-off
+    make check                         # unit tests and the sign-off of both configurations
 
 Other targets: `make tables` writes the gm/ID and inverter delay tables under `build/tables`,
 `make sizes` prints the sizes that the netlists take from them, and `make margins RNG=N` runs the
@@ -124,9 +128,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 | Folder | Contents |
 |---|---|
 | cells/ | hand-written SPICE, one block a file |
+| layout/ | the gdstk scripts of the drawn column: cell and array, supplier and MIM units, and the column |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, one a bench; the four macro decks are typed out by `scripts/make_benches.py` |
 | scripts/ | tables, sizing, synthesis, netlist typing and measurement scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
 | doc/ | design notes, the cell record and the design review |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
