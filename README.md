@@ -56,55 +56,63 @@ doc/cell_record.rst.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). Rows marked CI were printed by
-the CI sign-off run of commit cbdea1d (`bash .ci/run` on a clean clone with an empty HOME, which
-calls `make check` and so `signoff run signoff/enabis.toml`). It ended SIGNOFF OPEN, every failure
-on the pending list, in 2,529 s of wall time on 8 cores. Rows without CI name the single-corner
-`signoff sim` run that made them on the same circuits. Margin rows take 30 fixed-seed mismatch
-samples at each corner, read_mismatch and write_mismatch 20.
+The rows below were printed by the CI sign-off run of commit 0f3718c (`bash .ci/run` on a clean
+clone with an empty HOME, which calls `make check` and so `signoff run` on
+`signoff/enabis.toml` and `signoff/enabis_column.toml`). It ended SIGNOFF OPEN for the macro,
+every failure on the pending list, and SIGNOFF PASS for the drawn column, in 3,072 s of wall time
+on 8 cores. "Extracted" means that the bench held the drawn column as Magic extracted it
+(capacitance only) and the other blocks as schematics; "schematic" means that the bench holds no
+column. signoff labels every row of the macro's configuration "on the schematic", because that
+configuration is of kind models; the run logs show the column extracted by Magic. Margin rows
+take 30 fixed-seed mismatch samples at each corner, read_mismatch and write_mismatch 20.
 
-| Row | Limit | Result | Bench, corner and range |
-|---|---|---|---|
-| pattern_typical | 288 bits | 288 in N and in L, CI; alone 14.5 CPU minutes in N and 16.7 in L | pattern, tt, 27 C |
-| pattern | 288 bits at every corner | 288 at all five corners in both ranges, CI; alone ss 14.1 and 17.5, sf 15.3 and 19.4 CPU minutes in N and L | pattern, each corner |
-| read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C), CI | snm, 1.30 V, five corners, 0 and 85 C |
-| write margin N, mean - 4 sigma | >= 100 mV | 185 mV (lowest mean 320.5 mV at sf, highest sigma 34.0 mV at tt), CI | write_margin, 1.62 V, 0 C, five corners |
-| write margin L, mean - 4 sigma | >= 100 mV | 312 mV (lowest mean 397.9 mV at ss, highest sigma 21.4 mV at ss), CI | write_margin, 1.30 V, 0 C, five corners |
-| vwal | <= 0.03 VDD | 0.0256 VDD worst (fs, L), 0.0044 VDD of margin, CI | assist, five corners, both ranges |
-| stress_write | <= 2.3 V | 2.2606 V worst (ff, N), 39 mV of margin, CI | assist, five corners, both ranges |
-| stress_idle | <= 1.98 V | **1.9810 V at ff 85 C and 1.9806 V at ff 0 C in N, missed** by 1 mV, on the cells' high nodes two phases after WAL is released, CI (85 C) and alone (0 C) | assist, ff, N, 85 and 0 C |
-| read_access | <= 4.0 ns | 2.01 ns, 1.99 ns of margin, CI | read_access, ss, 85 C, 1.62 V |
-| read_access_low (stretch) | <= 6.0 ns | **6.37 ns, missed**, CI | read_access, ss, 0 C, 1.30 V |
-| read_mismatch | 4 of 4 reads | 4 in every sample, CI | read_margin, ss, 0 C, both ranges, 20 samples |
-| write_mismatch (project row) | 4 of 4 writes | 4 in every sample, CI | read_margin, ss and sf, 0 C, both ranges, 20 samples |
-| write_energy | <= 8 pJ | **12.32 pJ, missed** (breakdown in doc/energy.rst), CI | energy, tt, 1.8 V |
-| standby_leakage (stretch) | <= 2 nA a bit | **3.00 nA, missed** (breakdown in doc/leakage.rst), CI | leakage, ff, 85 C, 1.98 V |
-| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.63 mV in N, 5.91 mV in L, CI | sense_offset, tt |
+| Row | Limit | Result | Netlist | Bench, corner and range |
+|---|---|---|---|---|
+| pattern_typical | 288 bits | 288 in N and in L | extracted | pattern, tt, 27 C |
+| pattern | 288 bits at every corner | 288 at all five corners in both ranges | extracted | pattern, each corner |
+| column_vwal | <= 0.03 VDD | 0.0247 VDD worst (fs, L) | extracted | column, five corners, both ranges |
+| vwal | <= 0.03 VDD | 0.0205 VDD worst (fs, L) | extracted | assist, five corners, both ranges |
+| stress_write | <= 2.3 V | 2.2521 V worst (ff, N) | extracted | assist, five corners, both ranges |
+| stress_idle | <= 1.98 V | **1.9826 V at ff 85 C in N, missed** by 2.6 mV, on the cells' high nodes two phases after WAL is released | extracted | assist, ff, N |
+| read_access | <= 4.0 ns | 1.94 ns | extracted | read_access, ss, 85 C, 1.62 V |
+| read_access_low (stretch) | <= 6.0 ns | **6.14 ns, missed** | extracted | read_access, ss, 0 C, 1.30 V |
+| read_mismatch | 4 of 4 reads | 4 in every sample | extracted | read_margin, ss, 0 C, both ranges, 20 samples |
+| write_mismatch (project row) | 4 of 4 writes | 4 in every sample | extracted | read_margin, ss and sf, 0 C, both ranges, 20 samples |
+| write_energy | <= 8 pJ | **14.11 pJ, missed** (array 9.74 pJ, sequencer 4.38 pJ) | extracted | energy, tt, 1.8 V |
+| standby_leakage (stretch) | <= 2 nA a bit | **3.19 nA, missed** | extracted | leakage, ff, 85 C, 1.98 V |
+| read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C) | schematic | snm, 1.30 V, five corners, 0 and 85 C |
+| write margin N, mean - 4 sigma | >= 100 mV | 186 mV (lowest mean 321.9 mV at sf, highest sigma 34.0 mV at tt) | schematic | write_margin, 1.62 V, 0 C, five corners |
+| write margin L, mean - 4 sigma | >= 100 mV | 316 mV (lowest mean 401.0 mV at ss, highest sigma 21.3 mV at ss) | schematic | write_margin, 1.30 V, 0 C, five corners |
+| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.63 mV in N, 5.91 mV in L | schematic | sense_offset, tt |
 
-Margin that each binding row keeps on the schematic for the wiring of the drawn column: stress_write
-39 mV, vwal 0.0044 VDD, read_access 1.99 ns. Extra wire capacitance on WAL makes VWAL shallower,
-which eats the vwal margin and eases stress_write, so vwal is the row to watch when the column is
-extracted.
+The drawn column is 9.34 x 78.82 um, 736.18 um2 or 46.0 um2 a bit (`enabis_column.area_um2`),
+and carries 251.8 fF of extracted wiring. Against the schematic with wire estimates, the
+extraction made the write energy 1.8 pJ larger (bitlines of 17 fF against 7.2 fF, WAL of 68 fF
+against 12 fF), the read at 1.30 V 0.23 ns faster, and took VWAL shallow until the trims were
+resized. The planted faults are caught: Cb1 drawn as one unit (row vwal) and the load units'
+plates on the Cb0 driver (LVS of the drawn column).
 
-The cell's read current and write floor are in doc/cell_record.rst, the write energy and standby
-current by block in doc/energy.rst and doc/leakage.rst, and the crossing runs outside CI
-(`make crossings`) in doc/crossings.rst. What misses, and every part not built yet (the model, the
-logic bench, the flow, the drawn column, three of the four planted faults and the datasheet),
-stands in `signoff/pending`.
+The cell's read current and write floor are in doc/cell_record.rst, the drawn column in
+doc/layout.rst, the write energy and standby current by block (on the schematic) in
+doc/energy.rst and doc/leakage.rst, and the crossing runs outside CI (`make crossings`,
+schematic) in doc/crossings.rst. What misses, and every part not built yet (the model, the logic
+bench, the flow, the planted fault that moves the model and the one in the logic, and the
+datasheet), stands in `signoff/pending`.
 
 ### Simulation time
 
 A 20 ns slice of the macro at ss in L, timed before the first pattern run, took 58 CPU seconds
 with ngspice's default solver and 40 s for 30 ns with KLU, which the macro benches use. The L
-pattern runs at 27 and 85 C used to stall in the first write's boost phase. The cause was the
-series resistance of the kit's WAL well diode card, and the supplier now carries the card without
-it (doc/notes/macro_run_time.rst). The macro benches take a 250 ps step ceiling in L and 100 ps in
-N. An N pattern run takes 14.5 CPU minutes at tt beside four other
-simulations (14.0 alone on the circuits before), and an L run 17 to 19 (tt, ff, ss), against
-budgets of 10 and 20. A 200 ps ceiling in N took 13.6 CPU minutes side by side with the 100 ps
-run, so N runs are set by their edges and keep 100 ps. Each macro run holds about 3 GB, so `make
-check` runs signoff with five jobs at most. CI prints its wall time, 2,529 s for commit cbdea1d,
-of which the ten pattern runs took about 36 minutes in two waves of five.
+pattern runs at 27 and 85 C used to stall in the first write's boost phase; the cause was the
+series resistance of the kit's WAL well diode card (doc/notes/macro_run_time.rst), and the drawn
+column carries no diode card at all. The macro benches take a 250 ps step ceiling in L and
+100 ps in N. With the extracted column an N pattern run takes 15.6 CPU minutes at tt and an L run
+19.4 (single `signoff sim` runs beside one other simulation), against 14.5 and 17.3 on the
+schematic with estimates and budgets of 10 and 20. Each macro run holds about 3 GB, so `make
+check` runs signoff with five jobs at most. CI took 3,072 s for commit 0f3718c, over its
+45-minute budget: the ten pattern runs took 41 minutes in two waves of five (17 to 21 minutes a
+run in the first, up to 24 in the second), and the remaining benches, the faults and the
+column's own sign-off about 12 minutes after them.
 
 ## Running it
 
