@@ -15,9 +15,9 @@ import enabis_supplier  # noqa: E402
 from devices import MET1, MET2, MET3, MET4, box, label, snap, via1, via2, via3  # noqa: E402
 
 # The seam between the supplier and the array's foot holds the WAL jog and the via stack from the
-# top plates. The n-wells on both sides are VDD, so it only has to clear the met3 and capm rules.
+# top plates. Both edges beside it are NMOS rows on VSS, so it only has to clear the met3 and
+# capm rules.
 SEAM = 2.0
-WIRE3 = 0.4
 STRAP = 0.5
 
 
