@@ -156,6 +156,7 @@ end
 let error = 0
 let tenth = supply/10
 let lowline = (v(bl) + v(blb) - abs(v(bl) - v(blb)))/2
+* Each edge measure starts from a value that no run gives, because a failed measure keeps its old one.
 foreach access 8 32 14 38
   let start = $access*period
   if $access = 14 | $access = 38
@@ -163,9 +164,16 @@ foreach access 8 32 14 38
   else
     set line = wl0
   end
+  let up = -1
+  let down = -1
+  let returned = -1
   meas tran up when v($line)=$&half rise=1 td=$&start > /dev/null
   meas tran down when v(pre)=$&half fall=1 td=$&start > /dev/null
   meas tran returned when lowline=$&tenth rise=1 td=$&start > /dev/null
+  if up < start | down < up | returned < start
+    echo "assist: no wordline, PRE or bitline edge in the write at $access"
+    quit 1
+  end
   if returned > down
     let down = returned
   end
@@ -188,8 +196,14 @@ end
 echo "period $&period" > stress_times.txt
 foreach access 8 14 32 38
   let start = $access*period
+  let pre_up = -1
+  let pre_down = -1
   meas tran pre_up when v(pre)=$&half rise=1 td=$&start > /dev/null
   meas tran pre_down when v(pre)=$&half fall=1 td=$&start > /dev/null
+  if pre_up < start | pre_down < pre_up
+    echo "assist: no PRE pulse in the write at $access"
+    quit 1
+  end
   let pulse_end = pre_down + period
   echo "pulse $&pre_up $&pulse_end" >> stress_times.txt
 end

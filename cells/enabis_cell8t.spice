@@ -27,6 +27,6 @@ XMN2 DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 as=0.1218 ad=0.1218 ps
 XMP1 DN DNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XMP2 DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.00 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
-* The drawn cell's own strap capacitances set its power-up state, so no storage node load is added.
+* The drawn cell's li plate on DN sets its power-up state (DN low), so no storage node load is added.
 
 .ends enabis_cell8t

@@ -54,7 +54,8 @@ XM17 RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 as=0.1218 ad=0.1218
 * No device is stacked. A stack node between two devices that turn off together takes the channel
 * charge of the last one, and in a NAND latch it settled 0.26 V below ground for a whole phase at
 * ff 85 C, 1.98 V. Each side has one pull-down and one pull-up, on at the same edge.
-* Wordline to Q 2.01 ns at ss 85 C 1.62 V (read_access bench)
+* Wordline to Q 2.01 ns at ss 85 C 1.62 V on the schematic column, 1.94 ns on the extracted one
+* (read_access bench)
 * set: 0.84/0.15 down on LATCH, 0.84/0.20 up on HOLD
 XM13 LATCH SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XM12 HOLD S_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1

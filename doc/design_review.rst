@@ -78,8 +78,9 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
        85 C, and leak 5 to 16 mV off WAL over the pulse.
      - Every NMOS with a terminal on WAL sits in the WAL p-well inside a deep n-well tied to VDD.
        Lowest clock 2 MHz.
-     - Row vwal at ff and fs, 85 C, in L; the run at 2 MHz comes with the crossings runs (not built
-       yet).
+     - Row vwal at ff and fs, 85 C, in L (extracted column, with XMN4 and XMN5 in the drawn
+       p-well); the 2 MHz assist run at ff, 85 C, 1.50 V in L in :doc:`crossings` (schematic,
+       vwal_error 0.0070 VDD).
    * - R8
      - blocks
      - Half-cycle sequencer paths miss at ss_100C_1v60 and ss_n40C_1v28, so BOOST can land after the

@@ -23,9 +23,7 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
-BOUNDARY = (235, 4)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 GRID = 0.005
 
@@ -110,8 +108,8 @@ def mos(cell, x, y, width, lengths, kind, lvt=False, contacts=None, keep=None):
     box(cell, DIFF, x, y, right, y + width)
     box(cell, NSDM if kind == "n" else PSDM, x - IMPLANT, y - IMPLANT, right + IMPLANT, y + width + IMPLANT)
     if lvt:
-        box(cell, LVTN, gates[0][0] - LVT_AROUND_GATE, y - POLY_PAST_DIFF - LVT_AROUND_GATE + 0.13,
-            gates[-1][2] + LVT_AROUND_GATE, y + width + POLY_PAST_DIFF + LVT_AROUND_GATE - 0.13)
+        box(cell, LVTN, gates[0][0] - LVT_AROUND_GATE, y - LVT_AROUND_GATE,
+            gates[-1][2] + LVT_AROUND_GATE, y + width + LVT_AROUND_GATE)
     return {"strips": strips, "gates": gates, "box": (x, y, snap(right), snap(y + width))}
 
 
@@ -130,14 +128,13 @@ def poly_contact(cell, x, y, vertical=True):
     return li
 
 
-def mcon(cell, x, y, vertical=True):
+def mcon(cell, x, y):
     """li to met1 at (x, y), with a 0.29 um square met1 pad for the area rule."""
     half = CONTACT / 2
     box(cell, MCON, x - half, y - half, x + half, y + half)
     box(cell, LI, x - half, y - half, x + half, y + half)
-    long, short = half + 0.06, half + 0.06
-    return box(cell, MET1, x - (short if vertical else long), y - (long if vertical else short),
-               x + (short if vertical else long), y + (long if vertical else short))
+    pad = half + 0.06
+    return box(cell, MET1, x - pad, y - pad, x + pad, y + pad)
 
 
 def via1(cell, x, y, vertical=True):
@@ -199,9 +196,8 @@ def mim(cell, x, y, side):
     """
     plate = box(cell, MET3, x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
     box(cell, CAPM, x, y, x + side, y + side)
-    inner = 0.2 + 0.1
-    centres_x = spread(x + inner - 0.1, x + side - inner + 0.1, 0.2, 0.2 + 0.8)
-    centres_y = spread(y + inner - 0.1, y + side - inner + 0.1, 0.2, 0.2 + 0.8)
+    centres_x = spread(x + 0.2, x + side - 0.2, 0.2, 1.0)
+    centres_y = spread(y + 0.2, y + side - 0.2, 0.2, 1.0)
     for cx in centres_x:
         for cy in centres_y:
             box(cell, VIA3, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
