@@ -143,6 +143,6 @@ the slower boost gating missed vwal at ss in N (doc/notes/supplier_off_detector_
 The figures above are from ``signoff run`` with ``--only drc,lvs,pex`` on a scratch configuration
 of the column, with the same GDS and schematic as ``signoff/enabis_column.toml``.
 
-In the CI run of commit 0f3718c the column's own configuration passed DRC, LVS and extraction,
+In the CI runs of commits 0f3718c and bfe22ba the column's own configuration passed DRC, LVS and extraction,
 and its row column_vwal (the column bench, the column alone with its bitline load) read 0.0247
 VDD at worst (fs, L) against 0.03. The macro's rows on the extracted column are in the README.

@@ -56,11 +56,11 @@ doc/cell_record.rst.
 
 ## Results
 
-The rows below were printed by the CI sign-off run of commit 0f3718c (`bash .ci/run` on a clean
+The rows below were printed by the CI sign-off run of commit bfe22ba (`bash .ci/run` on a clean
 clone with an empty HOME, which calls `make check` and so `signoff run` on
 `signoff/enabis.toml` and `signoff/enabis_column.toml`). It ended SIGNOFF OPEN for the macro,
-every failure on the pending list, and SIGNOFF PASS for the drawn column, in 3,072 s of wall time
-on 8 cores. "Extracted" means that the bench held the drawn column as Magic extracted it
+every failure on the pending list, and SIGNOFF PASS for the drawn column, in 3,160 s of wall time
+on 8 cores (3,072 s for 0f3718c, with the same figures). "Extracted" means that the bench held the drawn column as Magic extracted it
 (capacitance only) and the other blocks as schematics; "schematic" means that the bench holds no
 column. signoff labels every row of the macro's configuration "on the schematic", because that
 configuration is of kind models; the run logs show the column extracted by Magic. Margin rows
@@ -109,10 +109,10 @@ column carries no diode card at all. The macro benches take a 250 ps step ceilin
 100 ps in N. With the extracted column an N pattern run takes 15.6 CPU minutes at tt and an L run
 19.4 (single `signoff sim` runs beside one other simulation), against 14.5 and 17.3 on the
 schematic with estimates and budgets of 10 and 20. Each macro run holds about 3 GB, so `make
-check` runs signoff with five jobs at most. CI took 3,072 s for commit 0f3718c, over its
-45-minute budget: the ten pattern runs took 41 minutes in two waves of five (17 to 21 minutes a
-run in the first, up to 24 in the second), and the remaining benches, the faults and the
-column's own sign-off about 12 minutes after them.
+check` runs signoff with five jobs at most. CI took 3,160 s for commit bfe22ba, over its
+45-minute budget: the ten pattern runs took 41 minutes in two waves of five (14.9 to 17.7 minutes
+a run in N and 18.9 to 23.4 in L, one thread each), and the remaining benches, the faults and the
+column's own sign-off about 13 minutes after them.
 
 ## Running it
 
