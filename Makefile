@@ -22,7 +22,7 @@ SEQUENCER_V     := build/macro/enabis_sequencer.v
 SEQUENCER_SPICE := build/macro/enabis_sequencer.spice
 GDS      := build/gds/enabis_column.gds
 
-.PHONY: all tables sizes macro layout gdstk sim margins check test clean
+.PHONY: all tables sizes macro layout gdstk sim margins model check test clean
 
 all: macro
 
@@ -73,6 +73,12 @@ margins:
 	$(SIGNOFF) sim $(CONFIG) snm --corner $(CORNER) --at vdd=1.30 $(temp_at) --samples 30
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner $(CORNER) $(margin_at) --at temp=$(or $(TEMP),0) --samples 30
 	$(SIGNOFF) sim $(CONFIG) sense_offset --corner $(CORNER) --at rng=$(rng_value) --samples 30
+
+# Model fitted from this corner's block runs and read against the transistors; the fit, the
+# model's run and the block decks stay in build/model/
+model: macro $(GDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --at rng=$(rng_value) $(temp_at) -j 1 \
+	    --out build/model/$(CORNER)_$(RNG)$(if $(TEMP),_$(TEMP)C)
 
 # Shortest bench of each block once at the crossing corners, outside CI
 crossings: macro

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Types out the macro-level benches (pattern, read_access, energy, leakage) as ngspice decks."""
+"""Types out the macro-level benches (pattern, read_access, energy, leakage) and the model's periphery deck."""
 import argparse
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from scripts import make_macro  # noqa: E402
 
 ROWS = 16
 BITS = 16
@@ -237,6 +241,166 @@ def leakage():
     return deck(title, body, control, stop)
 
 
+SPLIT_LOW_MV = 3.0
+SPLIT_HIGH_MV = 300.0
+SEQUENCER = "build/macro/enabis_sequencer.spice"
+
+
+def target_splits():
+    """Bitline splits at SAE, one a column, spread geometrically over the latch's range."""
+    ratio = (SPLIT_HIGH_MV / SPLIT_LOW_MV) ** (1.0 / (BITS - 1))
+    return [SPLIT_LOW_MV * ratio ** bit for bit in range(BITS)]
+
+
+def current_pulse(name, node, start, stop, split_mv):
+    """A cell stand-in pulling node from clock edge start to clock edge stop (in periods, L one edge earlier)."""
+    amps = f"{split_mv / 1000:.6g}*c_bitline/tclk"
+    on, off = f"({edge(start):g}-early)*tclk", f"({edge(stop):g}-early)*tclk"
+    return (f"{name} {node} vss pwl(0 0 {{{on}}} 0 {{{on}+tedge}} {{{amps}}} {{{off}}} {{{amps}}}"
+            f" {{{off}+tedge}} 0)")
+
+
+def periphery():
+    """Sequencer, decoder and 16 column slices without the array, reading rows 5 and 10."""
+    cells = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
+    blocks = {block: make_macro.read_ports(cells, block) for block in make_macro.BLOCK_PORTS}
+    stimulus = Stimulus()
+    reads = [(5, "rise"), (10, "fall")]
+    for number, (row, direction) in enumerate(reads):
+        stimulus.access(number, False, row)
+    stop = stimulus.accesses[-1][0] + ACCESS_CYCLES + 1
+
+    address, data = [f"a{bit}" for bit in range(4)], [f"d{bit}" for bit in range(BITS)]
+    address_q, data_q = [f"a_q{bit}" for bit in range(4)], [f"d_q{bit}" for bit in range(BITS)]
+    # an L read is the N read one edge earlier
+    body = [HEADER, ".param early={rng>0.5?1:0}", ".csparam lrange={early}", ""]
+    release = RESET_EDGES + 0.75
+    body += [f"VRST rst_src 0 pwl(0 0 {{{release:g}*tclk}} 0 {{{release:g}*tclk+tedge}} {{vsup}})",
+             "RRST rst_src rst_n {rsrc}", "", "* sequencer and row decoder",
+             "Xsequencer clk rst_n ce we rng " + " ".join(address + data) + " ready "
+             + " ".join(address_q + data_q) + " wle pch_n pre boost rng_q wde sae vdd vss enabis_sequencer",
+             make_macro.instance("decoder", "enabis_decoder", blocks["enabis_decoder"],
+                                 dict(zip([name.upper() for name in address], address_q), WLE="wle", VDD="vdd",
+                                      VSS="vss", **{f"WL{row}": f"wl{row}" for row in range(ROWS)})),
+             "XLOADR ready vss vss vdd vdd readyb sky130_fd_sc_hd__inv_2", "",
+             "* control-line and data wire estimates of the macro"]
+    for line in make_macro.COLUMN_LINES:
+        body.append(make_macro.capacitor(line, line, make_macro.ACROSS_COLUMNS_UM))
+    body.append(make_macro.capacitor("rst_n", "rst_n", make_macro.ACROSS_COLUMNS_UM))
+    body.append(make_macro.capacitor("wle", "wle", make_macro.DECODER_RUN_UM))
+    for bit in range(4):
+        body.append(make_macro.capacitor(f"a_q{bit}", f"a_q{bit}", make_macro.DECODER_RUN_UM))
+    for bit in range(BITS):
+        body.append(make_macro.capacitor(f"d_q{bit}", f"d_q{bit}",
+                                         make_macro.DATA_STUB_UM + (bit + 0.5) * make_macro.COLUMN_PITCH_UM))
+
+    # the array as loads: 16 access gates and their wire on each wordline, the column on each bitline
+    body += ["", "* each wordline carries 16 columns' share, each bitline one column's"]
+    body += [f"CWL{row} wl{row} vss {{16*c_wordline}}" for row in range(ROWS)]
+
+    splits = target_splits()
+    for bit in range(BITS):
+        nets = {"BL": f"bl{bit}", "BLB": f"blb{bit}", "PCH_N": "pch_n", "WDE": "wde", "D": f"d_q{bit}",
+                "SAE": "sae", "RST_N": "rst_n", "Q": f"q{bit}", "VDD": "vdd", "VSS": "vss"}
+        body += ["", f"* column {bit}"]
+        for name, block in (("precharge", "enabis_precharge"), ("write_driver", "enabis_write_driver"),
+                            ("sense_amp", "enabis_sense_amp")):
+            body.append(make_macro.instance(f"{name}{bit}", block, blocks[block], nets))
+        body.append(f"CBL{bit} bl{bit} vss {{c_column_bl}}")
+        body.append(f"CBLB{bit} blb{bit} vss {{c_column_blb}}")
+        body.append(f"XLOAD{bit} q{bit} vss vss vdd vdd qb{bit} sky130_fd_sc_hd__inv_2")
+        body.append(f"CQ{bit} q{bit} vss 5f")
+
+    # A cell reading 1 pulls BLB (BL above BLB sets Q), one reading 0 pulls BL. Each source runs from
+    # the edge that releases the precharge (e2 in N, e1 in L) to the one that drops SAE (e5, e4).
+    body += ["", f"* cell stand-ins, splits of {SPLIT_LOW_MV:g} to {SPLIT_HIGH_MV:g} mV at SAE"]
+    for (sample, _, row, _), (_, direction) in zip(stimulus.accesses, reads):
+        pulled = "blb" if direction == "rise" else "bl"
+        for bit in range(BITS):
+            body.append(current_pulse(f"ICELL{row}_{bit}", f"{pulled}{bit}", sample + 2, sample + 5, splits[bit]))
+
+    body += [""] + stimulus.sources()
+    body.append(".save v(clk) v(wle) v(wl5) v(wl10) v(pch_n) v(sae) "
+                + " ".join(f"v(bl{bit}) v(blb{bit}) v(q{bit})" for bit in range(BITS)))
+
+    control = ["run", "let half = supply/2", "echo \"supply = $&supply\""]
+    for (sample, _, row, _), (_, direction) in zip(stimulus.accesses, reads):
+        control += periphery_edges(row, sample)
+        control += periphery_latches(row, sample, direction)
+    title = ("* ENABIS model blocks: periphery reads of rows 5 and 10 with current-source cells"
+             " (typed out by scripts/make_benches.py)")
+    return deck(title, body, control, stop, macro=SEQUENCER)
+
+
+def periphery_edges(row, sample):
+    """Control lines that time WL, PCH_N and SAE from their CLK edges and check each edge's phase.
+
+    The sequencer's own output (WLE for the wordline) must rise in the phase after its edge. The
+    wordline follows WLE through the decoder and may cross after the next edge.
+    """
+    lines = []
+    for figure, output, node, offset in (("t_wl", "wle", f"wl{row}", 2), ("t_pch", "pch_n", "pch_n", 2),
+                                         ("t_sae", "sae", "sae", 3)):
+        name = f"{figure}_r{row}"
+        lines += [
+            f"let t = ({edge(sample + offset) - 0.25:g}-lrange)*period",
+            "let clk_up = -1", "let output_up = -1", "let line_up = -1", "let line_before = -100",
+            "meas tran clk_up when v(clk)=$&half rise=1 td=$&t > /dev/null",
+            f"meas tran output_up when v({output})=$&half rise=1 td=$&t > /dev/null",
+            f"meas tran line_up when v({node})=$&half rise=1 td=$&t > /dev/null",
+            f"meas tran line_before find v({node}) at=$&clk_up > /dev/null",
+            "if clk_up < t | output_up < clk_up | output_up > clk_up + period | line_up < output_up"
+            " | line_up > clk_up + 2*period | line_before > half | line_before < -50",
+            f"  echo \"periphery: {node} did not follow the edge of its phase in the read of row {row}\"",
+            "  quit 1",
+            "end",
+            f"let {name} = (line_up - clk_up)*1e9",
+            f"echo \"{name} = $&{name}\"",
+        ]
+        if figure == "t_sae":
+            lines.append("let sae_up = line_up")
+    return lines
+
+
+def periphery_latches(row, sample, direction):
+    """Control lines that print each column's split at SAE and its latch time, or that it did not resolve."""
+    end = (edge(sample + ACCESS_CYCLES) - 0.25)
+    rising = direction == "rise"
+    lines = [f"let t_end = {end:g}*period"]
+    for bit in range(BITS):
+        before_wrong = "q_before < half" if rising else "q_before > half"
+        after_right = "q_after > half" if rising else "q_after < half"
+        lines += [
+            "let bl_level = -1", "let blb_level = -1", "let q_before = -1", "let q_after = -1",
+            f"meas tran bl_level find v(bl{bit}) at=$&sae_up > /dev/null",
+            f"meas tran blb_level find v(blb{bit}) at=$&sae_up > /dev/null",
+            f"meas tran q_before find v(q{bit}) at=$&sae_up > /dev/null",
+            f"meas tran q_after find v(q{bit}) at=$&t_end > /dev/null",
+            "if bl_level < -0.5 | blb_level < -0.5 | q_before < -0.5 | q_after < -0.5",
+            f"  echo \"periphery: no level of column {bit} in the read of row {row}\"",
+            "  quit 1",
+            "end",
+            "let split = (bl_level - blb_level)*1000",
+            f"echo \"split_r{row}_c{bit} = $&split\"",
+            "let resolved = 0",
+            f"if {before_wrong} & {after_right}",
+            "  let resolved = 1",
+            "end",
+            f"echo \"resolved_r{row}_c{bit} = $&resolved\"",
+            "if resolved > 0.5",
+            "  let q_cross = -1",
+            f"  meas tran q_cross when v(q{bit})=$&half {direction}=1 td=$&sae_up > /dev/null",
+            "  if q_cross < sae_up",
+            f"    echo \"periphery: no Q edge of column {bit} in the read of row {row}\"",
+            "    quit 1",
+            "  end",
+            "  let latch = (q_cross - sae_up)*1e9",
+            f"  echo \"latch_r{row}_c{bit} = $&latch\"",
+            "end",
+        ]
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches")
@@ -244,6 +408,9 @@ def main():
     for name, build in (("pattern", pattern), ("read_access", read_access), ("energy", energy), ("leakage", leakage)):
         with open(os.path.join(args.out, name + ".sp"), "w") as handle:
             handle.write(build())
+    os.makedirs(os.path.join(args.out, "model"), exist_ok=True)
+    with open(os.path.join(args.out, "model", "periphery.sp"), "w") as handle:
+        handle.write(periphery())
 
 
 if __name__ == "__main__":

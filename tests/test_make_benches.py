@@ -1,7 +1,10 @@
+import os
 import re
 import unittest
 
-from scripts import make_benches
+from scripts import make_benches, make_macro
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class CheckerboardTest(unittest.TestCase):
@@ -62,6 +65,90 @@ class AccessDeckTest(unittest.TestCase):
         deck = make_benches.read_access()
         self.assertEqual(len(re.findall(r"trig v\(xmacro\.wl5\).* rise=1 .*targ v\(q\d+\).* rise=1", deck)), 16)
         self.assertEqual(len(re.findall(r"trig v\(xmacro\.wl10\).* rise=1 .*targ v\(q\d+\).* fall=1", deck)), 16)
+
+
+class PeripheryDeckTest(unittest.TestCase):
+    def setUp(self):
+        self.deck = make_benches.periphery()
+
+    def test_first_line_names_the_generator(self):
+        self.assertIn("typed out by scripts/make_benches.py", self.deck.splitlines()[0])
+
+    def test_committed_deck_is_the_generator_output(self):
+        with open(os.path.join(ROOT, "benches", "model", "periphery.sp")) as handle:
+            self.assertEqual(handle.read(), self.deck)
+
+    def test_sequencer_included_and_no_array(self):
+        self.assertIn(".include build/macro/enabis_sequencer.spice", self.deck)
+        self.assertNotIn("enabis_column", self.deck)
+        self.assertNotIn("enabis_cell8t", self.deck)
+        self.assertEqual(len(re.findall(r"^Xsequencer .* enabis_sequencer$", self.deck, re.M)), 1)
+        self.assertEqual(len(re.findall(r"^Xdecoder .* enabis_decoder$", self.deck, re.M)), 1)
+        for block in ("enabis_precharge", "enabis_write_driver", "enabis_sense_amp"):
+            self.assertEqual(len(re.findall(rf"^X\w+ .* {block}$", self.deck, re.M)), 16, block)
+
+    def test_wire_estimates_are_those_of_the_macro(self):
+        macro = make_macro.macro(os.path.join(ROOT, "cells"))
+        wires = set(line.lower() for line in macro.splitlines() if line.startswith("C"))
+        deck = set(line.lower() for line in self.deck.splitlines() if line.startswith("C"))
+        self.assertTrue(wires, "the macro has no wire estimates")
+        self.assertLessEqual(wires, deck)
+
+    def test_array_loads_come_from_parameters(self):
+        for row in range(16):
+            self.assertIn(f"CWL{row} wl{row} vss {{16*c_wordline}}", self.deck)
+        for bit in range(16):
+            self.assertIn(f"CBL{bit} bl{bit} vss {{c_column_bl}}", self.deck)
+            self.assertIn(f"CBLB{bit} blb{bit} vss {{c_column_blb}}", self.deck)
+            self.assertIn(f"XLOAD{bit} q{bit} vss vss vdd vdd qb{bit} sky130_fd_sc_hd__inv_2", self.deck)
+            self.assertIn(f"CQ{bit} q{bit} vss 5f", self.deck)
+
+    def test_cell_stand_ins(self):
+        sources = re.findall(r"^ICELL(\d+)_(\d+) (\w+) vss pwl\(0 0 \{\(([0-9.]+)-early\)\*tclk\} 0 "
+                             r"\{[^}]*\} \{([0-9.e-]+)\*c_bitline/tclk\} \{\(([0-9.]+)-early\)\*tclk\}",
+                             self.deck, re.M)
+        self.assertEqual(len(sources), 32)
+        first = make_benches.FIRST_EDGE
+        second = first + make_benches.ACCESS_CYCLES
+        for row, bit, node, on, split, off in sources:
+            sample = first if row == "5" else second
+            # a read of ones pulls BLB, a read of zeros pulls BL
+            self.assertEqual(node, f"{'blb' if row == '5' else 'bl'}{bit}")
+            # on at the edge that releases the precharge (e2 in N), off at the one that drops SAE (e5)
+            self.assertAlmostEqual(float(on), make_benches.edge(sample + 2))
+            self.assertAlmostEqual(float(off), make_benches.edge(sample + 5))
+        splits = [float(split) * 1000 for row, bit, _, _, split, _ in sources if row == "5"]
+        self.assertAlmostEqual(splits[0], 3.0, places=3)
+        self.assertAlmostEqual(splits[-1], 300.0, places=3)
+        ratios = [high / low for low, high in zip(splits, splits[1:])]
+        self.assertTrue(all(abs(ratio - ratios[0]) < 1e-4 for ratio in ratios))
+        self.assertGreater(ratios[0], 1.3)
+
+    def test_edges_are_timed_from_their_phases(self):
+        blocks = {}
+        for block in self.deck.split("let t = (")[1:]:
+            figure = re.search(r"^let (t_\w+_r\d+) = ", block, re.M)
+            if figure:
+                blocks[figure.group(1)] = block
+        first = make_benches.FIRST_EDGE
+        for row, sample in ((5, first), (10, first + make_benches.ACCESS_CYCLES)):
+            for figure, output, node, offset in (("t_wl", "wle", f"wl{row}", 2), ("t_pch", "pch_n", "pch_n", 2),
+                                                 ("t_sae", "sae", "sae", 3)):
+                block = blocks[f"{figure}_r{row}"]
+                self.assertAlmostEqual(float(block.split("-lrange")[0]), make_benches.edge(sample + offset) - 0.25)
+                self.assertIn(f"meas tran output_up when v({output})=$&half rise=1", block)
+                self.assertIn(f"meas tran line_up when v({node})=$&half rise=1", block)
+                self.assertIn(f"meas tran line_before find v({node}) at=$&clk_up", block)
+                self.assertIn("line_before > half", block)
+
+    def test_every_column_measured_in_both_reads(self):
+        for row, direction in ((5, "rise"), (10, "fall")):
+            for bit in range(16):
+                self.assertIn(f'echo "split_r{row}_c{bit} = $&split"', self.deck)
+                self.assertIn(f'echo "resolved_r{row}_c{bit} = $&resolved"', self.deck)
+                self.assertIn(f"meas tran q_cross when v(q{bit})=$&half {direction}=1 td=$&sae_up", self.deck)
+        self.assertEqual(self.deck.count("if q_before < half & q_after > half"), 16)
+        self.assertEqual(self.deck.count("if q_before > half & q_after < half"), 16)
 
 
 if __name__ == "__main__":

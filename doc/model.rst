@@ -1,0 +1,132 @@
+Real-number model
+=================
+
+The model is a SystemVerilog view of the macro for logic benches and for sweeps too long for
+transistors. It has the macro's ports and runs the sequencer's own RTL
+(``rtl/enabis_sequencer.sv``), so every control line changes on the same clock edge as in the
+netlist. Behind the sequencer, ``model/enabis_array_model.sv`` holds the 16 words and turns the
+control lines into wordline, precharge, WAL and sense events with real-valued delays and levels.
+Every number in it is fitted from block simulations at one corner and range, and the model is held
+to the transistors on one figure, the read access time.
+
+Equations
+---------
+
+Read. The wordline of the addressed row rises :math:`T_{WL}` after the edge that raises WLE, and
+the precharge lets go :math:`T_{PCH}` after the edge that raises PCH_N. The selected cell then
+discharges one bitline of each column with its read current, which follows a square law in the
+supply:
+
+.. math::
+
+   I_{read} = K \, (V_{DD} - V_T)^2
+
+The sense amplifiers fire :math:`T_{SAE}` after the edge that raises SAE. The split they see is
+
+.. math::
+
+   \Delta V = \frac{I_{read} \, (t_{SAE} - \max(t_{WL}, t_{PCH}))}{C_{BL}}
+
+and each output bit that changes does so after the latch delay
+
+.. math::
+
+   t_{latch} = A + B \ln \frac{1\,\mathrm{V}}{\Delta V}
+
+with its own A and B for a rising and a falling Q. A split below the smallest one that latched
+right in the block run (``SPLIT_RESOLVE_MV``) gives X on every bit, so a bench sees a starved read.
+The block run has no mismatch, so in practice every split down to the smallest one tried (3 mV)
+latches right. The untrimmed offset of the amplifier is not in the model; the read_mismatch row
+covers it on the transistors. The split is capped at VDD, because the bitline stops at ground and
+the latch law was fitted between 3 and 300 mV.
+In N the wordline and the precharge release come on the same edge (e2) and SAE one period later,
+in L one edge earlier each, so the read access, wordline rise to Q, is
+
+.. math::
+
+   t_{access} = T_{clk} + T_{SAE} - T_{WL} + t_{latch}(\Delta V)
+
+Write. While PRE and BOOST are high, WAL sits at
+
+.. math::
+
+   V_{WAL} = V_{inj} - V_{DD} \, (k_0 + RNG \cdot k_1), \qquad V_{inj} = a_0 + a_1 V_{DD}
+
+where :math:`k_0 = C_{b0}/T` and :math:`k_1 = C_{b1}/T` are the boost ratios and
+:math:`V_{inj}` is where WAL is left when the pre-bias NMOS turns off. A write lands at the
+wordline's rise only if WAL is at or below ``VWAL_WRITE_V``, the least negative WAL at which the
+cell's write floor is still below the trip point of the other inverter, and the corner's write
+margin is positive. Otherwise the row becomes X. A write on an unpumped WAL (0 V) therefore fails
+wherever the cell needs its assist in DC. Note that this is only at sf in L among the corners
+tried: elsewhere the cell's floor is under the trip point with WAL at ground, and
+``VWAL_WRITE_V`` is 0. The assist buys the write margin at the weakest VWAL and the write speed
+inside the wordline pulse, which the model does not resolve.
+
+Parameters
+----------
+
+``scripts/model_bench.py`` runs the block decks through ``scripts/model_blocks.py`` with the
+corner's models and the extracted column, and ``scripts/model_fit.py`` fits the parameters. They
+are written as ``enabis_fit.svh``, a parameter list the testbench includes, and as JSON.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 45 25
+
+   * - Parameter
+     - Unit
+     - Meaning
+     - Block run
+   * - VDD_V
+     - V
+     - Supply of the corner and range
+     - the corner
+   * - T_WL_NS, T_PCH_NS, T_SAE_NS
+     - ns
+     - Clock edge to the wordline, the precharge release and SAE at the sense amplifiers
+     - ``benches/model/periphery.sp``: sequencer, decoder and 16 slices of precharge, write
+       driver and sense amplifier, wordlines loaded with 16 columns' measured capacitance
+   * - READ_K_UA_V2, READ_VT_V
+     - uA/V², V
+     - Square law of the read current
+     - ``benches/model/cell.sp``: read stack at nine supplies of the range, fitted through the
+       square root of the current and held exact at the corner's own supply
+   * - C_BL_FF
+     - fF
+     - Bitline with 16 cells, wire, precharge, write driver and sense amplifier
+     - ``benches/model/column.sp``: charge over swing of a ramp on BL of the extracted column
+   * - LATCH_RISE_A_NS, LATCH_RISE_B_NS, LATCH_FALL_A_NS, LATCH_FALL_B_NS
+     - ns
+     - Latch delay against split, each Q edge
+     - periphery deck: 16 columns read with splits from 3 to 300 mV, a straight line in
+       :math:`\ln \Delta V`
+   * - SPLIT_RESOLVE_MV
+     - mV
+     - Smallest split that latched right
+     - periphery deck
+   * - VWAL_INJ0_V, VWAL_INJ1, VWAL_K0, VWAL_K1
+     - V, 1
+     - Injection line and boost ratios
+     - column deck: PRE alone, and PRE with BOOST at RNG 0 and 1, at three supplies of the range
+   * - VWAL_WRITE_V
+     - V
+     - Least negative WAL that still writes
+     - cell deck: write floor swept over WAL against the write trip point
+   * - READ_SNM_MV, WRITE_MARGIN_MV
+     - mV
+     - Read SNM and write margin of the corner
+     - ``benches/snm.sp`` and ``benches/write_margin.sp``
+
+Running it
+----------
+
+``make model CORNER=ss RNG=L`` runs the model bench at one corner through ``signoff sim`` and
+leaves the block decks, their logs, the fit (``model/enabis_fit.svh`` and ``enabis_fit.json``)
+and the model's and the transistors' reads under ``build/model/``. In sign-off the bench runs at
+every corner in both ranges and prints ``access_error``, the model's read access against the
+transistors' in percent of the latter, which row model_access holds within 15 %.
+
+Results
+-------
+
+To be filled from the CI run.

@@ -1,0 +1,3 @@
+* composition case: an include that the project does not hold
+.include build/nokit/enabis_none.spice
+.end

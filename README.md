@@ -116,15 +116,19 @@ column's own sign-off about 13 minutes after them.
 
 ## Running it
 
-The project needs ngspice, Yosys, Magic, netgen, KLayout, Python 3 with NumPy and gdstk (make
-installs gdstk from PyPI when it is missing), the sky130A PDK under `PDK_ROOT`, and `signoff`, the
-sign-off command installed on the build machine. Only a `signoff run` whose last line
+The project needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, Python 3 with NumPy and
+gdstk (make installs gdstk from PyPI when it is missing), the sky130A PDK under `PDK_ROOT`, and
+`signoff`, the sign-off command installed on the build machine. Only a `signoff run` whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands on the pending list,
 `signoff/pending`, which CI prints.
 
     make sim RNG=L CORNER=ss TEMP=0    # the pattern on the whole macro at one corner
     make layout                        # draws the column and runs its own sign-off
     make check                         # unit tests and the sign-off of both configurations
+
+`make model CORNER=ss RNG=L` fits the real-number SystemVerilog model (doc/model.rst) from that
+corner's block runs, reads with it in Icarus and with the transistors in ngspice, and leaves the
+fit and both reads under `build/model/`.
 
 Other targets: `make tables` writes the gm/ID and inverter delay tables under `build/tables`,
 `make sizes` prints the sizes that the netlists take from them, and `make margins RNG=N` runs the
@@ -138,7 +142,8 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
 | cells/ | hand-written SPICE, one block a file |
 | layout/ | the gdstk scripts of the drawn column: cell and array, supplier and MIM units, and the column |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, one a bench; the four macro decks are typed out by `scripts/make_benches.py` |
+| model/ | the real-number SystemVerilog model of the macro and its read-access testbench |
+| benches/ | ngspice decks, one a bench; the four macro decks and the model's periphery deck are typed out by `scripts/make_benches.py`; benches/model/ holds the model's block decks |
 | scripts/ | tables, sizing, synthesis, netlist typing and measurement scripts |
 | signoff/ | the sign-off configurations of the macro and of the drawn column, the locked limits and the pending list |
 | doc/ | design notes, the cell record and the design review |
