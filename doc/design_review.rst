@@ -373,3 +373,28 @@ column, and each fix was checked the same way at every corner and range of the a
      - None. The junction is reverse biased whenever WAL is below ground. Its leakage was not
        measured on the drawn well.
      - Not covered by a run on the extracted column.
+
+Found by the model bench
+------------------------
+
+The model bench runs the periphery with 16 sense amplifiers at splits from 3 to 300 mV at every
+corner and range, which no other bench does. The case below came out of its first CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - minor
+     - The model's periphery run at tt, 27 C in L found that splits of 2 to 54 mV at SAE are not
+       read: the input pair's kickback at SAE's rise (about 200 mV on both bitlines) reverses a
+       small split. The resolving split there is 73.5 mV, against 3 to 10 mV at the other corners.
+     - None yet. The macro's reads at tt in L split by 0.79 V (model), and at ss in L, where the
+       split is smallest (68 mV, model), the run resolved 3.8 mV. The model gives X below 73.5 mV at that
+       corner (doc/notes/sense_amp_kickback.rst).
+     - model bench, ``SPLIT_RESOLVE_MV`` at every corner and range, CI run of commit ed2f1c9.

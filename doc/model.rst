@@ -35,10 +35,12 @@ and each output bit that changes does so after the latch delay
 
 with its own A and B for a rising and a falling Q. A split below the smallest one that latched
 right in the block run (``SPLIT_RESOLVE_MV``) gives X on every bit, so a bench sees a starved read.
-The block run has no mismatch, so in practice every split down to the smallest one tried (3 mV)
-latches right. The untrimmed offset of the amplifier is not in the model; the read_mismatch row
-covers it on the transistors. The split is capped at VDD, because the bitline stops at ground and
-the latch law was fitted between 3 and 300 mV.
+The block run has no mismatch, so at most corners every split down to the smallest one tried
+(3 mV) latches right, and the results below give the exception. The untrimmed offset of the
+amplifier is not in the model, and the read_mismatch row covers it on the transistors. The split
+is capped at VDD, because the bitline stops at ground and the latch law was fitted between 3 and
+300 mV.
+
 In N the wordline and the precharge release come on the same edge (e2) and SAE one period later,
 in L one edge earlier each, so the read access, wordline rise to Q, is
 
@@ -57,10 +59,10 @@ where :math:`k_0 = C_{b0}/T` and :math:`k_1 = C_{b1}/T` are the boost ratios and
 wordline's rise only if WAL is at or below ``VWAL_WRITE_V``, the least negative WAL at which the
 cell's write floor is still below the trip point of the other inverter, and the corner's write
 margin is positive. Otherwise the row becomes X. A write on an unpumped WAL (0 V) therefore fails
-wherever the cell needs its assist in DC. Note that this is only at sf in L among the corners
-tried: elsewhere the cell's floor is under the trip point with WAL at ground, and
-``VWAL_WRITE_V`` is 0. The assist buys the write margin at the weakest VWAL and the write speed
-inside the wordline pulse, which the model does not resolve.
+wherever the cell needs its assist in DC. Note that this is the case only at sf (see the
+results below). Elsewhere the cell's floor is under the trip point with WAL at ground, and
+``VWAL_WRITE_V`` is 0. There the assist buys the write margin at the weakest VWAL and the write
+speed inside the wordline pulse, which the model does not resolve.
 
 Parameters
 ----------
@@ -129,4 +131,130 @@ transistors' in percent of the latter, which row model_access holds within 15 %.
 Results
 -------
 
-To be filled from the CI run.
+The table below was printed by the model bench in the CI sign-off run of commit ed2f1c9
+(``bash .ci/run`` on a clean clone with an empty HOME). The model columns come from the model,
+fitted in that run. The transistor column comes from ``benches/read_access.sp`` on the macro with
+the column as Magic extracted it and the other blocks as schematics. The error is the model's
+access against the transistors', in percent of the latter, and row model_access holds it within
+15 %. The split is the model's smaller split of the two reads (capped at VDD). VWAL is the model's
+level at the first write, as a share of VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 12 12 10 10 10 12
+
+   * - Corner
+     - Range
+     - Model access (ns)
+     - Transistors (ns)
+     - Error (%)
+     - Split (mV)
+     - VWAL (VDD)
+     - Resolving split (mV)
+   * - tt, 27 C
+     - N
+     - 1.768
+     - 1.773
+     - 0.26
+     - 931
+     - -0.102
+     - 3.1
+   * - ss, 0 C
+     - N
+     - 1.835
+     - 1.834
+     - 0.01
+     - 169
+     - -0.109
+     - 3.0
+   * - ff, 85 C
+     - N
+     - 1.740
+     - 1.743
+     - 0.20
+     - 1980
+     - -0.107
+     - 4.6
+   * - sf, 0 C
+     - N
+     - 1.805
+     - 1.818
+     - 0.70
+     - 331
+     - -0.096
+     - 3.5
+   * - fs, 85 C
+     - N
+     - 1.826
+     - 1.820
+     - 0.35
+     - 690
+     - -0.096
+     - 3.0
+   * - tt, 27 C
+     - L
+     - 5.560
+     - 5.432
+     - 2.35
+     - 785
+     - -0.301
+     - 73.5
+   * - ss, 0 C
+     - L
+     - 6.159
+     - 6.137
+     - 0.35
+     - 68
+     - -0.316
+     - 3.8
+   * - ff, 85 C
+     - L
+     - 5.503
+     - 5.471
+     - 0.59
+     - 1500
+     - -0.311
+     - 9.9
+   * - sf, 0 C
+     - L
+     - 5.958
+     - 6.056
+     - 1.62
+     - 172
+     - -0.289
+     - 2.8
+   * - fs, 85 C
+     - L
+     - 5.612
+     - 5.583
+     - 0.52
+     - 955
+     - -0.282
+     - 9.2
+
+Most of the access is the clock period between the wordline's edge and SAE's, which the model
+takes exactly. What it fits is the difference of two delays through the same sequencer and the
+latch delay, and those come within about 0.13 ns of the transistors at every corner. In the same
+run ``VWAL_WRITE_V`` was 0 at eight of the ten corners and ranges, -0.003 V at sf in N and
+-0.025 V at sf in L.
+
+The resolving split is 73.5 mV at tt in L, against 3 to 10 mV elsewhere. In that periphery run
+the outputs of the columns with splits of 2 to 54 mV stayed at 0 in the read of ones, while the
+1.2 mV column and those of 70 mV and more rose. SAE's rise kicks both bitlines down by about
+200 mV through the input pair, and the higher line takes slightly more of it, so a small split can
+reverse just as the latch decides (doc/notes/sense_amp_kickback.rst). The model then gives X on a
+read whose split is below 73.5 mV at that corner. It puts the macro's reads at tt in L at a split
+of 0.79 V, and no row is touched.
+
+Each model run took 2.5 to 3.3 minutes in that CI run, of which about 40 s were the block runs
+and the rest the transistors' read.
+
+Planted fault
+-------------
+
+The circuit fault ``sense_amp_input_long`` draws the BL-side input device of the sense amplifier
+5.00 um long instead of 0.50 um. On the transistors a read of ones no longer sets the latch, so
+the read_access row gets no access time and fails. With the same patch in the block netlist at ss
+in N, none of the 16 sense amplifiers of the periphery run latched right at any split from 3 to
+300 mV, and the fit stopped on the first column's split. The fault is listed in
+``signoff/enabis.toml`` and was caught in the same CI run.

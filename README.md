@@ -56,11 +56,11 @@ doc/cell_record.rst.
 
 ## Results
 
-The rows below were printed by the CI sign-off run of commit bfe22ba (`bash .ci/run` on a clean
+The rows below were printed by the CI sign-off run of commit ed2f1c9 (`bash .ci/run` on a clean
 clone with an empty HOME, which calls `make check` and so `signoff run` on
 `signoff/enabis.toml` and `signoff/enabis_column.toml`). It ended SIGNOFF OPEN for the macro,
-every failure on the pending list, and SIGNOFF PASS for the drawn column, in 3,160 s of wall time
-on 8 cores (3,072 s for 0f3718c, with the same figures). "Extracted" means that the bench held the drawn column as Magic extracted it
+every failure on the pending list, and SIGNOFF PASS for the drawn column, in 3,036 s of wall time
+on 8 cores. "Extracted" means that the bench held the drawn column as Magic extracted it
 (capacitance only) and the other blocks as schematics; "schematic" means that the bench holds no
 column. signoff labels every row of the macro's configuration "on the schematic", because that
 configuration is of kind models; the run logs show the column extracted by Magic. Margin rows
@@ -75,6 +75,7 @@ take 30 fixed-seed mismatch samples at each corner, read_mismatch and write_mism
 | stress_write | <= 2.3 V | 2.2521 V worst (ff, N) | extracted | assist, five corners, both ranges |
 | stress_idle | <= 1.98 V | **1.9826 V at ff 85 C in N, missed** by 2.6 mV, on the cells' high nodes two phases after WAL is released | extracted | assist, ff, N |
 | read_access | <= 4.0 ns | 1.94 ns | extracted | read_access, ss, 85 C, 1.62 V |
+| model_access | <= 15 % | 2.35 % worst (tt, L: model 5.560 ns against 5.432 ns) | model against extracted | model, five corners, both ranges |
 | read_access_low (stretch) | <= 6.0 ns | **6.14 ns, missed** | extracted | read_access, ss, 0 C, 1.30 V |
 | read_mismatch | 4 of 4 reads | 4 in every sample | extracted | read_margin, ss, 0 C, both ranges, 20 samples |
 | write_mismatch (project row) | 4 of 4 writes | 4 in every sample | extracted | read_margin, ss and sf, 0 C, both ranges, 20 samples |
@@ -89,15 +90,16 @@ The drawn column is 9.34 x 78.82 um, 736.18 um2 or 46.0 um2 a bit (`enabis_colum
 and carries 251.8 fF of extracted wiring. Against the schematic with wire estimates, the
 extraction made the write energy 1.8 pJ larger (bitlines of 17 fF against 7.2 fF, WAL of 68 fF
 against 12 fF), the read at 1.30 V 0.23 ns faster, and took VWAL shallow until the trims were
-resized. The planted faults are caught: Cb1 drawn as one unit (row vwal) and the load units'
-plates on the Cb0 driver (LVS of the drawn column).
+resized. The planted faults are caught: Cb1 drawn as one unit (row vwal), one input device of
+the sense amplifier drawn ten times too long (row read_access) and the load units' plates on the
+Cb0 driver (LVS of the drawn column). The real-number model, its fit and its agreement with the
+transistors at each corner are in doc/model.rst.
 
 The cell's read current and write floor are in doc/cell_record.rst, the drawn column in
 doc/layout.rst, the write energy and standby current by block (on the schematic) in
 doc/energy.rst and doc/leakage.rst, and the crossing runs outside CI (`make crossings`,
-schematic) in doc/crossings.rst. What misses, and every part not built yet (the model, the logic
-bench, the flow, the planted fault that moves the model and the one in the logic, and the
-datasheet), stands in `signoff/pending`.
+schematic) in doc/crossings.rst. What misses, and every part not built yet (the logic bench, the
+flow, the planted fault in the logic, and the datasheet), stands in `signoff/pending`.
 
 ### Simulation time
 
@@ -109,10 +111,10 @@ column carries no diode card at all. The macro benches take a 250 ps step ceilin
 100 ps in N. With the extracted column an N pattern run takes 15.6 CPU minutes at tt and an L run
 19.4 (single `signoff sim` runs beside one other simulation), against 14.5 and 17.3 on the
 schematic with estimates and budgets of 10 and 20. Each macro run holds about 3 GB, so `make
-check` runs signoff with five jobs at most. CI took 3,160 s for commit bfe22ba, over its
-45-minute budget: the ten pattern runs took 41 minutes in two waves of five (14.9 to 17.7 minutes
-a run in N and 18.9 to 23.4 in L, one thread each), and the remaining benches, the faults and the
-column's own sign-off about 13 minutes after them.
+check` runs signoff with five jobs at most. CI took 3,036 s for commit ed2f1c9, over its
+45-minute budget (3,160 s for bfe22ba without the model bench). The ten pattern runs are the
+bulk, 13.3 to 16.2 minutes each in N and 16.4 to 20.3 in L with one thread; the ten model runs
+took 2.5 to 3.3 minutes each, about 40 s of block runs and the rest the transistors' read.
 
 ## Running it
 
