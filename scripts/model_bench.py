@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -39,20 +38,12 @@ def clock_period_ns(deck_text, rng):
 
 
 def figures(text, names, source):
-    """The last value printed as `name = number` for each name; any missing or garbled one fails."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-        if not found:
-            raise BenchError(f"{source}: no figure {name}")
-        try:
-            value = float(found[-1])
-        except ValueError:
-            raise BenchError(f"{source}: {name} = {found[-1]} is not a number") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise BenchError(f"{source}: {name} = {found[-1]} is not finite")
-        values[name] = value
-    return values
+    """The named figures of a log, each printed once as `name = number`; any missing one fails."""
+    values = model_blocks.parse_figures(text, source)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{source}: no figure {', '.join(missing)}")
+    return {name: values[name] for name in names}
 
 
 def access_error(model_ns, transistor_ns):
@@ -62,27 +53,16 @@ def access_error(model_ns, transistor_ns):
     return abs(model_ns - transistor_ns) / transistor_ns * 100
 
 
-def run(command, log, cwd=ROOT):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        tail = "\n".join(text.strip().splitlines()[-5:])
-        raise BenchError(f"{' '.join(command[:2])} exited with {result.returncode} (log {log}):\n{tail}")
-    return text
-
-
 def model_read(folder, rng, period_ns):
     # Icarus looks for an include in its working folder before any -I folder, so it runs in the fit's
     # own folder, where no other enabis_fit.svh can shadow this corner's.
     folder = os.path.abspath(folder)
     binary = os.path.join(folder, "read_access_tb.vvp")
     sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-    run(["iverilog", "-g2012", "-I", folder, "-o", binary] + sources,
-        os.path.join(folder, "iverilog.log"), cwd=folder)
-    text = run(["vvp", "-n", binary, f"+tclk_ns={period_ns:g}", f"+rng={int(rng)}"],
-               os.path.join(folder, "vvp.log"), cwd=folder)
+    model_blocks.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + sources,
+                     os.path.join(folder, "iverilog.log"), "iverilog", cwd=folder)
+    text, _ = model_blocks.run(["vvp", "-n", binary, f"+tclk_ns={period_ns:g}", f"+rng={int(rng)}"],
+                               os.path.join(folder, "vvp.log"), "model read (vvp)", cwd=folder)
     values = figures(text, MODEL_FIGURES, "model read")
     if values["model_reads_right"] != READS:
         raise BenchError(f"model read: {values['model_reads_right']:g} of {READS} reads right")

@@ -118,13 +118,13 @@ def check_log(text, source):
             raise BlockRunError(f"{source} line {number}: {line.strip()}")
 
 
-def run(command, log, source):
-    """Run a command from the project root into a log; return its text and CPU seconds."""
+def run(command, log, source, cwd=ROOT):
+    """Run a command (from the project root unless told) into a log; return its text and CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     except OSError as error:
         raise BlockRunError(f"{source}: cannot run {command[0]}: {error.strerror}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

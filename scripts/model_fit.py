@@ -96,8 +96,8 @@ def square_law(volts, currents, max_residual, what="square law", through=None):
         anchors = [root for v, root in roots if abs(v - through) <= SUPPLY_TOLERANCE]
         if len(anchors) != 1:
             raise FitError(f"{what}: {through:g} V is not one of the points")
-        spread = sum((v - through) ** 2 for v, _ in roots)
-        slope = sum((v - through) * (root - anchors[0]) for v, root in roots) / spread
+        slope, _ = origin_line([v - through for v, _ in roots], [root - anchors[0] for _, root in roots],
+                               math.inf, what)
         intercept = anchors[0] - slope * through
     if not slope > 0:
         raise FitError(f"{what}: the root of the current does not rise with the voltage")

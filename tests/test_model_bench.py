@@ -9,6 +9,7 @@ sys.path.insert(0, ROOT)
 
 from scripts import model_bench  # noqa: E402
 from scripts.model_bench import BenchError  # noqa: E402
+from scripts.model_blocks import BlockRunError  # noqa: E402
 
 DECK = """* read access
 .param tclk={rng>0.5?5.2e-9:1.6e-9}
@@ -42,9 +43,9 @@ class Figures(unittest.TestCase):
         self.assertEqual(model_bench.figures(text, ["model_split", "model_access"], "case"),
                          {"model_split": 180.0, "model_access": 2.1715})
 
-    def test_last_value_counts(self):
-        text = "access = 1.0\naccess = 1.94\n"
-        self.assertEqual(model_bench.figures(text, ["access"], "case")["access"], 1.94)
+    def test_figure_printed_twice(self):
+        with self.assertRaises(BlockRunError):
+            model_bench.figures("access = 1.0\naccess = 1.94\n", ["access"], "case")
 
     def test_missing_figure(self):
         with self.assertRaises(BenchError):
@@ -52,7 +53,7 @@ class Figures(unittest.TestCase):
 
     def test_garbled_figure(self):
         for value in ("2.0ns", "nan", "inf", "="):
-            with self.subTest(value=value), self.assertRaises(BenchError):
+            with self.subTest(value=value), self.assertRaises(BlockRunError):
                 model_bench.figures(f"model_access = {value}\n", ["model_access"], "case")
 
     def test_name_prefix_is_not_a_match(self):
