@@ -48,6 +48,8 @@ XMN11 STACK0 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.1764 ad=0.
 XMN12 ENABLE0 GATE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XMP12 ENABLE0 GATE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 
+* Cb1's gate: a pull-down stack of three at 1.26, 1.5 times GATE0's pair of two, for the same
+* pull-down strength
 XMP20 GATE1 BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XMP21 GATE1 OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XMP22 GATE1 RNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
