@@ -114,7 +114,9 @@ schematic with estimates and budgets of 10 and 20. Each macro run holds about 3 
 check` runs signoff with five jobs at most. CI took 3,036 s for commit ed2f1c9, over its
 45-minute budget (3,160 s for bfe22ba without the model bench). The ten pattern runs are the
 bulk, 13.3 to 16.2 minutes each in N and 16.4 to 20.3 in L with one thread; the ten model runs
-took 2.5 to 3.3 minutes each, about 40 s of block runs and the rest the transistors' read.
+took 2.5 to 3.3 minutes each, about 40 s of block runs and the rest the transistors' read. The same CI on commit b7e9212, with
+the same circuits and figures, took 3,779 s: every run was about a quarter slower on the host that
+day (pattern 15.4 to 18.2 minutes in N and 19.4 to 23.6 in L, model runs 3.7 to 5.0 minutes).
 
 ## Running it
 
