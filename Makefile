@@ -90,6 +90,15 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py --work build/flow
 
+# Write energy split into the macro's parts, on the extracted column at tt in N. The energy row may
+# miss, so signoff's exit status is reported and the split runs on whatever run it left.
+ENERGY_RUN := build/signoff/enabis.sim.energy/spec/energy/tt_rng_0.0
+.PHONY: energy-split
+energy-split: macro $(GDS)
+	rm -rf build/signoff/enabis.sim.energy
+	$(SIGNOFF) sim $(CONFIG) energy --corner tt --at rng=0 || echo "energy-split: signoff reports the energy row as missed"
+	$(PYTHON) scripts/energy_split.py $(ENERGY_RUN) --out build/energy
+
 # Shortest bench of each block once at the crossing corners, outside CI
 crossings: macro
 	$(PYTHON) scripts/crossings.py
