@@ -59,16 +59,22 @@ RULES = {
         ("sequencer clock gates", lambda e: kit_cell(e, "dlclkp")),
         ("sequencer counter flops", lambda e: kit_cell(e, "df") and e.nets[0] == "clk"),
         ("sequencer capture flops", lambda e: kit_cell(e, "df")),
-        ("sequencer line buffers", lambda e: kit_cell(e, "buf")),
+        (lambda e: "line buffer " + e.nets[-1], lambda e: kit_cell(e, "buf")),
         ("sequencer logic", lambda e: True),
     ],
 }
 
-# sequencer outputs whose rising charge is measured in series, by line
-LINES = [("wle", r"wle"), ("pch_n", r"pch_n"), ("pre", r"pre"), ("boost", r"boost"),
-         ("rng_q", r"rng_q"), ("wde", r"wde"), ("sae", r"sae"), ("d_q", r"d_q\d+"), ("a_q", r"a_q\d+")]
+# Each line buffer has a meter of its own, which carries its line's wire and gate load too. A 0 V
+# source in series with every line slowed the run more than threefold, so the lines are not split
+# from their drivers.
+ORDER = [part for rules in RULES.values() for part, _ in rules if isinstance(part, str)]
 
-ORDER = [part for rules in RULES.values() for part, _ in rules]
+
+def order(part):
+    """Report order: the rules' order, each line buffer after the sequencer's flops."""
+    if part in ORDER:
+        return (ORDER.index(part), part)
+    return (ORDER.index("sequencer logic") - 0.5, part)
 
 
 class Element:
@@ -167,6 +173,8 @@ def meter_subckt(name, lines):
             body.append(line)
             continue
         part = next(part for part, test in rules if test(element))
+        if callable(part):
+            part = part(element)
         if part not in parts:
             parts.append(part)
         node = f"vdd_meter_{slug(part)}"
@@ -174,30 +182,6 @@ def meter_subckt(name, lines):
         body.append(" ".join(node if field.lower() == SUPPLY else field for field in fields))
     meters = [f"Vmeter_{slug(part)} VDD vdd_meter_{slug(part)} 0" for part in parts]
     return [lines[0]] + body + ["* energy split meters"] + meters + [lines[-1]], parts
-
-
-def meter_lines(netlist, name, lines):
-    """Puts a 0 V source in series with each sequencer output line of the macro."""
-    ports = netlist.ports["enabis_sequencer"]
-    out, lines_found = [], []
-    for line in lines:
-        stripped = line.strip()
-        if stripped and stripped[0] not in "*." and Element(stripped).model == "enabis_sequencer":
-            element = Element(stripped)
-            nets = list(element.nets)
-            for index, port in enumerate(ports):
-                for line_name, pattern in LINES:
-                    if re.fullmatch(pattern, port):
-                        lines_found.append((line_name, nets[index]))
-                        nets[index] = nets[index] + "__drive"
-            fields = stripped.split()
-            rest = [field for field in fields[1:] if "=" in field]
-            out.append(" ".join([fields[0]] + nets + [element.model] + rest))
-            for line_name, net in lines_found:
-                out.append(f"Vline_{net} {net}__drive {net} 0")
-            continue
-        out.append(line)
-    return out, lines_found
 
 
 def instances(netlist, lines, path):
@@ -246,9 +230,6 @@ def rewrite(folder, out):
     for name in list(netlist.subckts):
         if name in RULES:
             netlist.subckts[name], parts_of[name] = meter_subckt(name, netlist.subckts[name])
-    line_nets = []
-    if "enabis_macro" in netlist.subckts and "enabis_sequencer" in netlist.ports:
-        netlist.subckts["enabis_macro"], line_nets = meter_lines(netlist, "enabis_macro", netlist.subckts["enabis_macro"])
     if not parts_of:
         raise SplitError(f"{deck} holds none of the macro's blocks")
 
@@ -257,8 +238,6 @@ def rewrite(folder, out):
     for path, model in instances(netlist, tops, []):
         for part in parts_of.get(model, []):
             meters.append((part, "v." + ".".join(path + [f"vmeter_{slug(part)}"])))
-    macro_paths = [path for path, model in instances(netlist, tops, []) if model == "enabis_macro"]
-    series = [(name, "v." + ".".join(path + [f"vline_{net}"])) for path in macro_paths for name, net in line_nets]
     if not meters:
         raise SplitError(f"{deck} instantiates none of the metered blocks")
 
@@ -266,13 +245,9 @@ def rewrite(folder, out):
     for index, (_, vector) in enumerate(meters):
         measures.append(f"meas tran energy_meter{index} integ i({vector}) from={window.group(1)} to={window.group(2)}")
         measures.append(f"echo \"meter {index} $&energy_meter{index}\"")
-    for index, (_, vector) in enumerate(series):
-        measures.append(f"let rising{index} = (i({vector}) + abs(i({vector}))) / 2")
-        measures.append(f"meas tran energy_line{index} integ rising{index} from={window.group(1)} to={window.group(2)}")
-        measures.append(f"echo \"line {index} $&energy_line{index}\"")
     measures.append("echo \"supply $&supply\"")
     kept = [field for line in control if re.match(r"\s*\.save\b", line, re.I) for field in line.split()[1:]]
-    saved = list(dict.fromkeys(kept + ["i(vdd)"] + [f"i({vector})" for _, vector in meters + series]))
+    saved = list(dict.fromkeys(kept + ["i(vdd)"] + [f"i({vector})" for _, vector in meters]))
     saves = ".save " + " ".join(saved)
 
     top, ended = [], False
@@ -307,50 +282,40 @@ def rewrite(folder, out):
         for body in netlist.subckts.values():
             handle.write("\n".join(body) + "\n\n")
     shutil.copy(find_spiceinit(folder), os.path.join(out, ".spiceinit"))
-    return meters, series
+    return meters
 
 
-def parse_output(text, meters, series):
+def parse_output(text, meters):
     values = {}
-    for match in re.finditer(r"^(meter|line) (\d+) (\S+)\s*$", text, re.M):
+    for match in re.finditer(r"^meter (\d+) (\S+)\s*$", text, re.M):
         try:
-            values[(match.group(1), int(match.group(2)))] = float(match.group(3))
+            values[int(match.group(1))] = float(match.group(2))
         except ValueError:
-            raise SplitError(f"unreadable {match.group(1)} value: {match.group(0)}")
+            raise SplitError(f"unreadable meter value: {match.group(0)}")
     total = re.search(r"^write_energy = (\S+)\s*$", text, re.M)
     supply = re.search(r"^supply (\S+)\s*$", text, re.M)
     if not total or not supply:
         raise SplitError("the run printed no write_energy or supply")
-    missing = [f"meter {index}" for index in range(len(meters)) if ("meter", index) not in values]
-    missing += [f"line {index}" for index in range(len(series)) if ("line", index) not in values]
+    missing = [f"meter {index}" for index in range(len(meters)) if index not in values]
     if missing:
         raise SplitError(f"the run printed no value for {', '.join(missing[:5])}")
     volts = float(supply.group(1))
     parts = {}
     for index, (part, _) in enumerate(meters):
-        parts[part] = parts.get(part, 0.0) + values[("meter", index)] * volts * 1e12
-    lines = {}
-    for index, (name, _) in enumerate(series):
-        lines[name] = lines.get(name, 0.0) + values[("line", index)] * volts * 1e12
-    return float(total.group(1)), parts, lines
+        parts[part] = parts.get(part, 0.0) + values[index] * volts * 1e12
+    return float(total.group(1)), parts
 
 
-def report(total, parts, lines):
+def report(total, parts):
     rows = [f"{'part':32s} {'pJ':>8s}"]
-    for part in sorted(parts, key=ORDER.index):
+    for part in sorted(parts, key=order):
         rows.append(f"{part:32s} {parts[part]:8.3f}")
     metered = sum(parts.values())
     rows.append(f"{'sum of the meters':32s} {metered:8.3f}")
     rows.append(f"{'outside the meters':32s} {total - metered:8.3f}")
     rows.append(f"{'total (testbench)':32s} {total:8.3f}")
-    if lines:
-        rows.append("")
-        rows.append(f"{'line load, rising charge':32s} {'pJ':>8s}")
-        for name, _ in LINES:
-            if name in lines:
-                rows.append(f"{name:32s} {lines[name]:8.3f}")
     rows.append("")
-    for part in sorted(parts, key=ORDER.index):
+    for part in sorted(parts, key=order):
         rows.append(f"energy_{slug(part)} = {parts[part]:.4f}")
     rows.append(f"energy_metered = {metered:.4f}")
     rows.append(f"energy_total = {total:.4f}")
@@ -366,7 +331,7 @@ def main():
     try:
         if not os.path.isfile(os.path.join(args.run, "run.sp")):
             raise SplitError(f"{args.run} holds no run.sp")
-        meters, series = rewrite(args.run, args.out)
+        meters = rewrite(args.run, args.out)
         log = os.path.join(args.out, "split.log")
         with open(log, "w") as handle:
             result = subprocess.run([args.ngspice, "-b", "split.sp"], cwd=args.out, stdout=handle,
@@ -378,11 +343,11 @@ def main():
         errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
         if errors:
             raise SplitError(f"ngspice: {errors[0].strip()}; see {log}")
-        total, parts, lines = parse_output(text, meters, series)
+        total, parts = parse_output(text, meters)
     except SplitError as error:
         print(f"energy_split: {error}", file=sys.stderr)
         return 1
-    print(report(total, parts, lines))
+    print(report(total, parts))
     return 0
 
 

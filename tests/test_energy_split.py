@@ -19,7 +19,8 @@ EXPECTED = {
     "precharge bitline devices": 1.8 / 1001 * 1e-9 * 1.8e12,
     "precharge buffers and dummy": 1.8 / 2001 * 1e-9 * 1.8e12,
     "write drivers": 1.8 / 3000 * 1e-9 * 1.8e12,
-    "sequencer logic": 1.8 / 2000 * 1e-9 * 1.8e12,
+    "line buffer wle": 1.8 / 2000 * 1e-9 * 1.8e12,
+    "sequencer logic": 1.8 / 4000 * 1e-9 * 1.8e12,
 }
 
 
@@ -59,10 +60,6 @@ class EnergySplit(unittest.TestCase):
         values = figures(result.stdout)
         for part, energy in EXPECTED.items():
             self.assertAlmostEqual(values["energy_" + energy_split.slug(part)], energy, delta=0.01 * energy, msg=part)
-        # the line's rising charge is the whole of the sequencer's current here
-        line = [row for row in result.stdout.splitlines() if row.startswith("wle ")]
-        self.assertEqual(len(line), 1)
-        self.assertAlmostEqual(float(line[0].split()[1]), EXPECTED["sequencer logic"], delta=0.02)
 
     def test_meters_add_up_to_the_total(self):
         result = self.split()
@@ -110,9 +107,9 @@ class EnergySplit(unittest.TestCase):
     def test_garbled_value_fails(self):
         meters = [("write drivers", "v.x1.vmeter_write_drivers")]
         with self.assertRaises(energy_split.SplitError):
-            energy_split.parse_output("meter 0 1.0e-12x\nwrite_energy = 1.0\nsupply 1.8\n", meters, [])
+            energy_split.parse_output("meter 0 1.0e-12x\nwrite_energy = 1.0\nsupply 1.8\n", meters)
         with self.assertRaises(energy_split.SplitError):
-            energy_split.parse_output("write_energy = 1.0\nsupply 1.8\n", meters, [])
+            energy_split.parse_output("write_energy = 1.0\nsupply 1.8\n", meters)
 
 
 if __name__ == "__main__":

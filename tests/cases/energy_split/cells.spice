@@ -12,9 +12,15 @@ R3 REL VSS 1
 R1 VDD VSS 3k
 .ends
 
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+R1 VPWR X 1k
+.ends
+
 .subckt enabis_sequencer CLK WLE VDD VSS
-* line buffer: 1.8 V / 2000 Ohm for 1 ns is 1.620 pJ, all of it into the line
-R1 VDD WLE 1k
+* line buffer: 1.8 V / 2000 Ohm (with the line's load) for 1 ns is 1.620 pJ
+Xbuffer CLK VSS VSS VDD VDD WLE sky130_fd_sc_hd__buf_2
+* logic: 1.8 V / 4000 Ohm for 1 ns is 0.810 pJ
+R2 VDD VSS 4k
 .ends
 
 .subckt enabis_macro CLK VDD VSS

@@ -115,8 +115,8 @@ one phase late in the sequencer's RTL (row logic_failures). The real-number mode
 transistors at each corner are in doc/model.rst.
 
 The cell's read current and write floor are in doc/cell_record.rst, the drawn column in
-doc/layout.rst, the write energy and standby current by block (on the schematic) in
-doc/energy.rst and doc/leakage.rst, and the crossing runs outside CI (`make crossings`,
+doc/layout.rst, the write energy by part on the extracted column (`make energy-split`) in
+doc/energy.rst, the standby current by block (on the schematic) in doc/leakage.rst, and the crossing runs outside CI (`make crossings`,
 schematic) in doc/crossings.rst. The sequencer's logic bench and reset test are in
 doc/sequencer.rst, its OpenROAD flow in doc/flow.rst, and the datasheet, built by `make datasheet`
 from a whole run, in doc/datasheet.rst. What misses, with its best figure and its recorded
@@ -162,6 +162,8 @@ fit and both reads under `build/model/`.
 Other targets: `make tables` writes the gm/ID and inverter delay tables under `build/tables`,
 `make sizes` prints the sizes that the netlists take from them, and `make margins RNG=N` runs the
 read SNM, write margin and sense amplifier offset benches with 30 fixed-seed mismatch samples.
+`make energy-split` runs the energy testbench at tt in N and splits its total into the parts of
+the macro, each through its own 0 V meter in a copy of the deck (doc/energy.rst).
 CI runs `bash .ci/run`, which installs what it uses, calls `make check` and then builds the
 datasheet from that run.
 
