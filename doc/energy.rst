@@ -32,8 +32,9 @@ The script runs the copy with ngspice in the run's own settings, integrates ever
 testbench's window and prints the sum for each part beside the testbench's total. The product
 netlist carries no meter. A first version also put a 0 V source in series with every sequencer
 output, to split each line's load from its driver. On the column redrawn for a supplier whose load
-follows RNG, which is not part of the macro yet, that copy ran more than three times slower than without those sources (an 8-cycle slice took over four CPU minutes against
-72 s), so the lines are reported with their drivers.
+follows RNG, which is not part of the macro yet, that copy ran more than three times slower than
+without those sources (an 8-cycle slice took over four CPU minutes against 72 s), so the lines are
+reported with their drivers.
 
 Split on the extracted column
 -----------------------------
