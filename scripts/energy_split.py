@@ -111,7 +111,6 @@ class Netlist:
     def __init__(self):
         self.top = []           # lines outside any subcircuit
         self.subckts = {}       # name -> [header, body lines..., .ends]
-        self.ports = {}
 
     def read(self, path, folder):
         try:
@@ -136,7 +135,6 @@ class Netlist:
                     raise SplitError(f"{path}: .subckt without a name")
                 current = fields[1].lower()
                 self.subckts[current] = [line]
-                self.ports[current] = [field.lower() for field in fields[2:] if "=" not in field]
                 continue
             if word == ".ends":
                 if current is None:
