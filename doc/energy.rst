@@ -93,6 +93,10 @@ one part.
 
 The first version of the script gave the lines' rising charge: 0.33 pJ on PRE, 0.46 on BOOST,
 0.36 on WDE, 0.20 on PCH_N, 0.10 on WLE, 0.04 on RNG_Q, 0.72 on the 16 D_Q lines and 0.17 on the
-four A_Q lines. The columns take twice their budget. Boost plates and supplier logic come to
-5.1 pJ of the columns' 5.3 pJ, because the load capacitance stays on WAL in N, and the bitline
-return runs on 16.8 fF of drawn bitline wire against the 10 fF that the plan's floor assumes.
+four A_Q lines. The present script, run on the same macro on commit fe2d0c6 (``make
+energy-split``, metered copy 14.17 pJ), gives every part above within 0.01 pJ and the line buffers
+one by one: BOOST 0.45, WDE 0.38, PRE 0.36, PCH_N 0.24, WLE 0.13 and READY 0.04 pJ, with RNG_Q and
+SAE, which do not switch in a write, at 0.00. The columns take twice their budget. Boost plates and
+supplier logic come to 5.1 pJ of the columns' 5.3 pJ, because the load capacitance stays on WAL in
+N, and the bitline return runs on 16.8 fF of drawn bitline wire against the 10 fF that the plan's
+floor assumes.
