@@ -186,7 +186,7 @@ def instances(netlist, lines, path):
     """(path, subcircuit) of every instance below these lines, depth first."""
     found = []
     for line in lines:
-        stripped = line.strip() if isinstance(line, str) else ""
+        stripped = line.strip()
         if not stripped or stripped[0] in "*." or stripped[0].lower() != "x":
             continue
         element = Element(stripped)

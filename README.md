@@ -116,8 +116,8 @@ transistors at each corner are in doc/model.rst.
 
 The cell's read current and write floor are in doc/cell_record.rst, the drawn column in
 doc/layout.rst, the write energy by part on the extracted column (`make energy-split`) in
-doc/energy.rst, the standby current by block (on the schematic) in doc/leakage.rst, and the crossing runs outside CI (`make crossings`,
-schematic) in doc/crossings.rst. The sequencer's logic bench and reset test are in
+doc/energy.rst, the standby current by block (on the schematic) in doc/leakage.rst, and the
+crossing runs outside CI (`make crossings`, schematic) in doc/crossings.rst. The sequencer's logic bench and reset test are in
 doc/sequencer.rst, its OpenROAD flow in doc/flow.rst, and the datasheet, built by `make datasheet`
 from a whole run, in doc/datasheet.rst. What misses, with its best figure and its recorded
 attempts, and every part not built yet, stands in `signoff/pending`.
