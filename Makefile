@@ -38,8 +38,9 @@ $(SEQUENCER_V): rtl/enabis_sequencer.sv scripts/synth_sequencer.ys
 	mkdir -p build/macro
 	TMPDIR=/tmp $(YOSYS) -q -s scripts/synth_sequencer.ys
 
-$(SEQUENCER_SPICE): $(SEQUENCER_V) scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py $(SEQUENCER_V) $@
+# every kit cell of the sequencer must be one that signoff simulates as extracted
+$(SEQUENCER_SPICE): $(SEQUENCER_V) scripts/netlist_to_spice.py $(CONFIG)
+	$(PYTHON) scripts/netlist_to_spice.py $(SEQUENCER_V) $@ --extracted $(CONFIG)
 
 $(MACRO): $(SEQUENCER_SPICE) scripts/make_macro.py $(wildcard cells/*.spice)
 	$(PYTHON) scripts/make_macro.py $@

@@ -493,3 +493,22 @@ open under its row in ``signoff/pending`` until the part named in its fix is bui
        The cell's restore or its wordline kick is still to be redesigned.
      - Rows stress_write and stress_idle at 1.98 V and 1.50 V at every corner (stress_idle
        pending).
+
+Kit cells with their junctions and wiring
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - K1
+     - blocks
+     - Kit cells without junctions or wiring hid slow decodes: at ss, 0 C in L the wordline led
+       SAE by 1.9 ns, the model 33 % off.
+     - Every kit cell extracted; PCH_N, WLE and SAE placed NANDs.
+     - Row model_access; the read_access edges.

@@ -143,9 +143,9 @@ Read data
 ---------
 
 SAE rises at e3 in N and at e2 in L, and the sense amplifiers hold Q while SAE is low, until SAE of
-the next read rises. At the slow corners SAE follows its edge by up to 1.24 ns in N and 3.1 ns in L
-(see the measured figures below), and the latch needs its own resolution time on top, so Q should be
-read from e5 on in N and from e4 on in L. The window closes when SAE of the next read rises after
+the next read rises. At the slow corners SAE follows its edge by 1.52 ns in N (ss, 85 C, 1.62 V)
+and 3.71 ns in L (ss, 0 C, 1.30 V) (see the measured figures below), and the latch needs its own
+resolution time on top, so Q should be read from e5 on in N and from e4 on in L. The window closes when SAE of the next read rises after
 that read's e3 (N) or e2 (L). For example, with the 1.6 ns bench clock in N and a read whose e0 is at
 13.6 ns, e5 is at 21.6 ns. If a second read starts at its e0 of 23.2 ns, its SAE follows its e3 at
 28.0 ns, so Q may be sampled from 21.6 ns to 28.0 ns.
@@ -201,6 +201,16 @@ Mode bits
    read that follows a write it falls while the counter's first bit rises, and PCH_N and WDE would
    pulse. At e0 every read term is held at 0 by the counter, so the captured bits may change there.
 
+Read decodes
+   PCH_N, WLE and SAE time the read, so they are kit NANDs placed in the RTL, NAND into NAND,
+   each line two NANDs and its output buffer. Their phase inputs come through a second inverter on
+   each decode inverter, which keeps the loads off the state registers; SAE's N term takes
+   ``~phase[0]`` from the decode inverter itself. Synthesis would build these sums from NOR3,
+   OR3 and OR-AND-invert cells, which rise through two or three PMOS in series (see
+   :doc:`notes/sequencer_kit_cells_plain`). In the counter's six states PCH_N is
+   ``w & ph0 | w & ph1 | ~write_q & ph2 | read_l & ph1``: the captured WE stands for both read
+   modes in the ph2 term, where a write is held at 0 by it and a read at e0 by ph2.
+
 Output drivers
    The synthesis script puts a kit buffer on every control output. SAE gets buf_8 because its delay
    adds to the read access time. PCH_N, PRE, BOOST, RNG_Q and WLE get buf_4, and WDE and READY get buf_2. WDE is weaker on
@@ -208,11 +218,11 @@ Output drivers
    :doc:`notes/periph_write_driver_precharge_fight`).
    A_Q and D_Q come straight from their flops.
 
-The synthesised netlist holds 61 cells with 980 transistors: 25 dfrtp_1 flops and one dfrtp_2, the
-clock gate, the reset delay gate, eight output buffers and 25 logic cells, 15 of them the placed
-next-state and decode gates (counted in ``build/macro/enabis_sequencer.v`` of the CI run of commit 51770fc
-with the RTL of this page). The script fails if any register lacks its reset or if any latch other than
-the clock gate appears.
+The synthesised netlist holds 73 cells with 1,003 transistors: 25 dfrtp_1 flops and one dfrtp_2,
+the clock gate, the reset delay gate, eight output buffers and 37 logic cells, 31 of them the
+placed next-state, decode and read gates (counted in ``build/macro/enabis_sequencer.v`` built by
+``make macro`` from the RTL of this page). The script fails if any register lacks its reset or if
+any latch other than the clock gate appears.
 
 Building
 --------
@@ -222,13 +232,17 @@ The three steps run from the project root and write into ``build/macro/``:
 .. code-block:: sh
 
    TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys
-   python3 scripts/netlist_to_spice.py build/macro/enabis_sequencer.v build/macro/enabis_sequencer.spice
+   python3 scripts/netlist_to_spice.py build/macro/enabis_sequencer.v build/macro/enabis_sequencer.spice \
+       --extracted signoff/enabis.toml
    python3 scripts/make_macro.py build/macro/enabis_macro.spice
 
 The typer ties VPWR and VPB to VDD and VGND and VNB to VSS, puts a conb_1 tie cell on every
 constant, and stops with an error on any cell that is not in the kit's SPICE, any open pin, any
 assign that is not a plain connection, and any two ports that would share a net. It does not copy
-the kit cells into its output.
+the kit cells into its output. With ``--extracted`` it also stops on any kit cell that the
+configuration does not list with ``parasitics``: signoff then simulates each kit cell as Magic
+extracts it from the kit's layout, with its source and drain areas and its own wiring, which the
+kit's SPICE library lacks.
 
 ``make_macro.py`` reads the port order of each block from its ``.subckt`` line in ``cells/`` and
 stops if a block lacks a port or has one that the macro does not know (extra VDD or VSS ports are
@@ -242,64 +256,83 @@ decoder, and D_Q bit i carries 0.2 fF/um times (20 + 12.5 (i + 0.5)) um.
 Measured figures
 ----------------
 
-These come from a transient of the typed-out subcircuit alone, schematic, run on the sequencer of
-commit 1805d39, which clocked the counter through its own clock gate. They were not run again for the
-sequencer of this page. It clocks four more flops in every idle cycle, so its idle energy a cycle is
-higher, and its decodes read the state registers through an inverter each. Its timing is read from the flow's routed
-timing (:doc:`flow`) and the macro's pattern bench. The table's runs had 104 fF on each column
-line, 25 fF on each D_Q bit and the clock through 200 ohm. Delays run from the clock source crossing
-half of VDD to the line crossing half of VDD. Write energy is the supply charge of one write of
-0xA5C3 after idle, over the seven cycles from the falling edge before e0.
+These come from the read_access bench (``benches/read_access.sp``) on the whole macro: the
+extracted column, the other blocks as schematics and the sequencer's kit cells as Magic extracts
+them from the kit's layouts. It writes rows 5 and 10 and reads them at the bench clock, and times
+every edge of the phase table from the clock crossing half of VDD at the macro's pin (through
+200 ohm) to the line crossing half of VDD inside the macro, where each line carries its 16 columns
+and its wire estimate. It echoes each edge on its own line and prints the latest one
+(``edge_latest``, ``edge_share`` of the period), the wordline's lead on SAE (``wordline_lead``) and
+the smallest bitline split at SAE over the 16 columns (``split_min``). The N column is from
+``signoff sim signoff/enabis.toml read_access --corner ss --at rng=0 --at temp=85``, the L column
+from the transistors' read of ``signoff sim signoff/enabis.toml model --corner ss --at rng=1``,
+both on the sequencer of this page. Delays are in ns after the edge named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 20 20
 
-   * - Figure
-     - tt, 27 C, 1.80 V, 1.6 ns
-     - ss, 85 C, 1.62 V, 1.6 ns
-     - ss, 0 C, 1.30 V, 5.2 ns
-   * - Latest control edge after CLK (ns)
-     - 0.82
-     - 1.24
-     - 3.09
-   * - WLE rise after CLK (ns)
-     - 0.63
-     - 0.97
-     - 2.26
-   * - SAE rise after CLK, N read (ns)
-     - 0.82
-     - 1.24
-     - 3.09
-   * - D_Q rise after CLK (ns)
-     - 0.55
-     - 0.84
-     - 2.04
-   * - Write energy, loads included (pJ)
-     - 5.08
-     - 3.98
-     - 2.49
-   * - Idle energy a cycle (fJ)
-     - 24
-     - 20
-     - 12
+   * - Edge, the later of the two writes or reads
+     - ss, 85 C, 1.62 V, N, 1.6 ns
+     - ss, 0 C, 1.30 V, L, 5.2 ns
+   * - Write: PCH_N rise, e0
+     - 1.37
+     - 3.33
+   * - Write: WDE rise, e0
+     - 1.66
+     - 4.32
+   * - Write: PRE and BOOST rise, e1
+     - 1.39, 1.49
+     - 3.67, 4.01
+   * - Write: WLE rise, e2
+     - 1.31
+     - 3.18
+   * - Write: WDE, PCH_N, PRE and BOOST fall, e4
+     - 1.40, 1.56, 1.26, 1.32
+     - 3.23, 3.67, 3.07, 3.18
+   * - Write: WLE fall, e5
+     - 1.34
+     - 3.26
+   * - Read: WLE rise (e2 in N, e1 in L)
+     - 1.38
+     - 3.53
+   * - Read: PCH_N rise (e2 in N, e1 in L)
+     - 1.41
+     - 3.67
+   * - Read: SAE rise (e3 in N, e2 in L)
+     - 1.52
+     - 3.71
+   * - Read: SAE fall (e5 in N, e4 in L)
+     - 1.43
+     - 3.52
+   * - Read: WLE fall (e4 in N, e3 in L)
+     - 1.48
+     - 3.68
+   * - Read: PCH_N fall, e5
+     - 1.51
+     - 3.45
+   * - READY fall at e0, rise at e5
+     - 1.17, 1.16
+     - 2.88, 2.84
+   * - Read: wordline up before SAE, the shorter of the two reads
+     - 1.20
+     - 4.07
+   * - Read: smallest split at SAE over both reads (mV)
+     - 253
+     - 48.2
+   * - Latest edge (share of the period)
+     - 1.66 (1.04), WDE at e0
+     - 4.32 (0.83), WDE at e0
 
-At tt the 5.08 pJ split into 1.41 pJ for the control-line loads and 0.65 pJ for the D_Q loads,
-which the energy budget books under the control lines and write drivers, and 3.0 pJ inside the
-sequencer: 0.77 pJ for the counter flops, 1.08 pJ for the capture flops, 0.68 pJ for the two clock
-gates, 0.28 pJ inside the output buffers and 0.21 pJ of logic. That is 0.7 pJ above the sequencer's
-share of the write energy budget (see :doc:`notes/sequencer_energy`).
+Every output settles inside its phase in L at ss, 0 C, 1.30 V. In N at ss, 85 C, 1.62 V every
+output settles inside its phase but WDE, whose rise after e0 crosses half of VDD up to 0.06 ns
+after e1: WDE is on buf_2 on purpose (see Output drivers), and PRE, which releases WAL for the
+boost, follows e1 by 1.38 ns, so the bitlines are driven while WAL is still grounded. The read
+opens its wordline a phase ahead of SAE less the decoder's delay, and PCH_N rises with WLE, before
+the decoder raises the wordline.
 
-Every output settles inside its phase at ss, 0 C, 1.30 V, the latest edge coming 3.1 ns after the
-clock in a 5.2 ns cycle. D_Q and WDE leave the same edge, and D_Q crossed half of VDD 0.2 to 0.9 ns
-before WDE in every run of the sequencer alone (tt, both ss cases and ff, 85 C, 1.98 V).
-
-The whole macro was also run once at tt in N with the blocks of ``cells/``: a write of 0xA5C3 to
-row 5 and a read of it gave all 16 bits back. There the sequencer meter gave 5.6 pJ for the write
-with the real column loads, and D_Q15, on the longest wire, led WDE by only 0.07 ns. Should it fall
-behind at another corner, the write drivers of the far columns start on the previous data for a few
-tens of picoseconds in p0, which costs some charge but cannot write a cell, because every wordline is
-low and WAL is grounded in p0.
+The write energy of the whole macro and its split over the sequencer's parts are in
+:doc:`energy`.
 
 Logic bench
 -----------

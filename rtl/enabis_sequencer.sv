@@ -136,16 +136,52 @@ module enabis_sequencer (
 
     assign READY = ~ph[0] & ~ph[2];
 
-    assign PCH_N = (w      & (ph[0] | ph[1]))
-                 | (read_n &  ph[2])
-                 | (read_l & (ph[1] | ph[2]));
+    // PCH_N, WLE and SAE time the read: the precharge off and the wordline up a phase before SAE.
+    // For these sums synthesis picks NOR3, OR-AND-invert and OR3 cells with an inverted input, which
+    // rise through two or three PMOS in series and take over 5 ns from the clock at ss, 0 C, 1.30 V,
+    // a whole L phase, once the cells carry their junctions and wiring. So the three lines are kit
+    // NANDs placed by hand, NAND into NAND, fed by a second inverter on each decode inverter, which
+    // keeps the loads off the state registers. In the counter's six states
+    //   PCH_N = w & (ph0 | ph1) | read_n & ph2 | read_l & (ph1 | ph2)
+    //         = w & ph0 | w & ph1 | ~write_q & ph2 | read_l & ph1,
+    // since read_n | read_l is ~write_q. Each line still changes once on its edge: at every edge one
+    // term moves, or a term falls while another holds the line, and at e0 every read term is held
+    // at 0 by phase[1] or phase[2].
+    logic [2:0] phd;       // the phases again, through a second inverter, for these three lines
+    logic       wd;        // write_run again
+    logic       read_any;  // ~write_q: a read in progress
+    logic       wle_w_n, wle_rn_n, wle_rl_n, wle_d;
+    logic       pch_w0_n, pch_w1_n, pch_r2_n, pch_l1_n, pch_d;
 
-    assign WLE   = (w      &  ph[2])
-                 | (read_n &  ph[1] & ph[2])
-                 | (read_l &  ph[0] & ph[1]);
+    assign read_any = ~write_q;
 
-    assign SAE   = (read_n &  ph[2] & ~ph[0])
-                 | (read_l &  ph[1] &  ph[2]);
+    enabis_inv u_phd0 (.A(ph_n[0]), .Y(phd[0]));
+    enabis_inv u_phd1 (.A(ph_n[1]), .Y(phd[1]));
+    enabis_inv u_phd2 (.A(ph_n[2]), .Y(phd[2]));
+    enabis_inv u_wd   (.A(write_run_n), .Y(wd));
+
+    enabis_nand2 u_wle_w  (.A(wd),     .B(phd[2]),              .Y(wle_w_n));
+    enabis_nand3 u_wle_rn (.A(phd[2]), .B(phd[1]), .C(read_n),  .Y(wle_rn_n));
+    enabis_nand3 u_wle_rl (.A(phd[1]), .B(phd[0]), .C(read_l),  .Y(wle_rl_n));
+    enabis_nand3 u_wle    (.A(wle_w_n), .B(wle_rn_n), .C(wle_rl_n), .Y(wle_d));
+
+    enabis_nand2 u_pch_w0 (.A(phd[0]), .B(wd),       .Y(pch_w0_n));
+    enabis_nand2 u_pch_w1 (.A(phd[1]), .B(wd),       .Y(pch_w1_n));
+    enabis_nand2 u_pch_r2 (.A(phd[2]), .B(read_any), .Y(pch_r2_n));
+    enabis_nand2 u_pch_l1 (.A(phd[1]), .B(read_l),   .Y(pch_l1_n));
+    enabis_nand4 u_pch    (.A(pch_w0_n), .B(pch_w1_n), .C(pch_r2_n), .D(pch_l1_n), .Y(pch_d));
+
+    assign PCH_N = pch_d;
+    assign WLE   = wle_d;
+
+    // SAE's N term takes ~phase[0] straight from the decode inverter.
+    logic sae_n_n, sae_l_n, sae_d;
+
+    enabis_nand3 u_sae_n (.A(ph_n[0]), .B(phd[2]), .C(read_n), .Y(sae_n_n));
+    enabis_nand3 u_sae_l (.A(phd[2]),  .B(phd[1]), .C(read_l), .Y(sae_l_n));
+    enabis_nand2 u_sae   (.A(sae_n_n), .B(sae_l_n),            .Y(sae_d));
+
+    assign SAE   = sae_d;
 
     assign WDE   = w & (ph[0] | ph[1]);
     assign PRE   = w &  ph[1];

@@ -174,6 +174,10 @@ def read_access():
     stop = stimulus.accesses[-1][0] + ACCESS_CYCLES + 2
     body = reset_and_macro(stop) + [""] + stimulus.sources()
     body.append(".save v(xmacro.wl5) v(xmacro.wl10) " + " ".join(f"v(q{bit})" for bit in range(BITS)))
+    body.append(".csparam lrange={rng>0.5?1:0}")
+    body.append(".save v(clk) v(ready) " + " ".join(f"v(xmacro.{line})" for line in SEQUENCER_LINES)
+                + f" v(xmacro.d_q0) v(xmacro.d_q{BITS - 1})")
+    body.append(".save " + " ".join(f"v(xmacro.bl{bit}) v(xmacro.blb{bit})" for bit in range(BITS)))
     control = ["run", "let access = 0", "let half = supply/2"]
     for (sample, write, row, word), direction in ((stimulus.accesses[2], "rise"), (stimulus.accesses[3], "fall")):
         start = edge(sample) - 0.5
@@ -184,8 +188,109 @@ def read_access():
                            f" targ v(q{bit}) val=$&half {direction}=1 td=$&t")
             control += [f"if {name} > access", f"  let access = {name}", "end"]
     control += ["let access_ns = access*1e9", "echo \"access = $&access_ns\""]
+    control += sequencer_edges(stimulus.accesses)
+    control += read_windows(stimulus.accesses[2:])
     title = "* ENABIS read access: write rows 5 and 10, read both, wordline rise to latched Q (typed out by scripts/make_benches.py)"
     return deck(title, body, control, stop)
+
+
+# The sequencer's control lines as the macro names them, and each line's edges in an access: the
+# edge (counted from e0) and the direction, in a write, an N read and an L read (the phase table).
+SEQUENCER_LINES = ["wle", "pch_n", "pre", "boost", "wde", "sae"]
+PHASE_TABLE = {
+    "write": [("ready", 0, "fall"), ("pch_n", 0, "rise"), ("wde", 0, "rise"), ("pre", 1, "rise"),
+              ("boost", 1, "rise"), ("wle", 2, "rise"), ("wde", 4, "fall"), ("pch_n", 4, "fall"),
+              ("pre", 4, "fall"), ("boost", 4, "fall"), ("wle", 5, "fall"), ("ready", 5, "rise")],
+    "read_n": [("ready", 0, "fall"), ("wle", 2, "rise"), ("pch_n", 2, "rise"), ("sae", 3, "rise"),
+               ("wle", 4, "fall"), ("sae", 5, "fall"), ("pch_n", 5, "fall"), ("ready", 5, "rise")],
+    "read_l": [("ready", 0, "fall"), ("wle", 1, "rise"), ("pch_n", 1, "rise"), ("sae", 2, "rise"),
+               ("wle", 3, "fall"), ("sae", 4, "fall"), ("pch_n", 5, "fall"), ("ready", 5, "rise")],
+}
+
+
+def line_node(line):
+    return "ready" if line == "ready" else f"xmacro.{line}"
+
+
+def sequencer_edges(accesses):
+    """Control lines that time every edge of the phase table from its CLK edge, both ranges.
+
+    Each line must cross half of VDD after its clock edge and before the next one. Every edge is
+    echoed on a line of its own; the figures are the latest edge and its share of the period.
+    """
+    lines = ["let edge_latest = 0"]
+    data = 0
+    for sample, write, row, word in accesses:
+        for mode in (["write"] if write else ["read_n", "read_l"]):
+            guard = "" if write else ("lrange < 0.5" if mode == "read_n" else "lrange > 0.5")
+            edges = list(PHASE_TABLE[mode])
+            if write:
+                # the nearest and the farthest data bit, where the write changes them
+                for bit in (0, BITS - 1):
+                    if (word >> bit) & 1 != (data >> bit) & 1:
+                        edges.append((f"d_q{bit}", 0, "rise" if (word >> bit) & 1 else "fall"))
+                data = word
+            body = []
+            for line, offset, direction in edges:
+                before = "edge_before > half" if direction == "rise" else "edge_before < half"
+                body += [
+                    at("t", edge(sample + offset) - 0.25),
+                    "let clk_up = -1", "let line_at = -1", "let edge_before = -100",
+                    "meas tran clk_up when v(clk)=$&half rise=1 td=$&t > /dev/null",
+                    f"meas tran line_at when v({line_node(line)})=$&half {direction}=1 td=$&t > /dev/null",
+                    f"meas tran edge_before find v({line_node(line)}) at=$&clk_up > /dev/null",
+                    f"if clk_up < t | line_at < clk_up | {before} | edge_before < -50",
+                    f"  echo \"read_access: {line} did not {direction} after e{offset} of the {mode} of row {row}\"",
+                    "  quit 1",
+                    "end",
+                    "let edge_delay = (line_at - clk_up)*1e9",
+                    f"echo \"edge {mode} row {row} {line} {direction} e{offset}: $&edge_delay ns\"",
+                    "if edge_delay > edge_latest", "  let edge_latest = edge_delay", "end",
+                ]
+            if guard:
+                lines += [f"if {guard}"] + ["  " + line for line in body] + ["end"]
+            else:
+                lines += body
+    lines += ["let edge_share = edge_latest/(period*1e9)",
+              "echo \"edge_latest = $&edge_latest\"", "echo \"edge_share = $&edge_share\""]
+    return lines
+
+
+def read_windows(reads):
+    """Control lines that time the wordline's lead on SAE and the smallest bitline split at SAE.
+
+    Row 5 holds 1s (BL above BLB), row 10 holds 0s.
+    """
+    lines = ["let wordline_lead = 1000", "let split_min = 1000"]
+    for sample, _, row, word in reads:
+        sign = "" if word else "-"
+        lines += [
+            at("t", edge(sample) - 0.5),
+            "let wl_up = -1", "let sae_up = -1",
+            f"meas tran wl_up when v(xmacro.wl{row})=$&half rise=1 td=$&t > /dev/null",
+            "meas tran sae_up when v(xmacro.sae)=$&half rise=1 td=$&t > /dev/null",
+            "if wl_up < t | sae_up < t",
+            f"  echo \"read_access: no wordline or SAE edge in the read of row {row}\"",
+            "  quit 1",
+            "end",
+            "let lead = (sae_up - wl_up)*1e9",
+            f"echo \"edge read row {row} wordline ahead of SAE: $&lead ns\"",
+            "if lead < wordline_lead", "  let wordline_lead = lead", "end",
+        ]
+        for bit in range(BITS):
+            lines += [
+                "let bl_level = -1", "let blb_level = -1",
+                f"meas tran bl_level find v(xmacro.bl{bit}) at=$&sae_up > /dev/null",
+                f"meas tran blb_level find v(xmacro.blb{bit}) at=$&sae_up > /dev/null",
+                "if bl_level < -0.5 | blb_level < -0.5",
+                f"  echo \"read_access: no bitline level of column {bit} in the read of row {row}\"",
+                "  quit 1",
+                "end",
+                f"let split = {sign}(bl_level - blb_level)*1000",
+                "if split < split_min", "  let split_min = split", "end",
+            ]
+    lines += ["echo \"wordline_lead = $&wordline_lead\"", "echo \"split_min = $&split_min\""]
+    return lines
 
 
 def energy():

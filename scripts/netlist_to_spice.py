@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
@@ -38,6 +39,44 @@ def read_kit_pins(path):
     if not pins:
         raise NetlistError(f"no .subckt in kit cells {path}")
     return pins
+
+
+def read_extracted(path):
+    """Kit cells that a signoff configuration simulates as extracted from the kit's layout."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise NetlistError(f"cannot read configuration {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"configuration {path} is not TOML: {error}")
+    cells = config.get("cell", [])
+    if not isinstance(cells, list):
+        raise NetlistError(f"configuration {path}: cell is not a list of tables")
+    return {cell.get("name") for cell in cells
+            if isinstance(cell, dict) and str(cell.get("name", "")).startswith(KIT_PREFIX)
+            and cell.get("parasitics") in ("c", "rc")}
+
+
+def kit_cells_in(text):
+    """Kit cells instantiated in SPICE text: the last word of each X line, continuation lines joined."""
+    cells = set()
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            if len(words) < 2:
+                raise NetlistError(f"instance line {line.strip()!r} names no subcircuit")
+            if words[-1].startswith(KIT_PREFIX):
+                cells.add(words[-1])
+    return cells
+
+
+def check_extracted(text, extracted, config):
+    """The kit cells of a typed-out subcircuit must all be simulated as extracted."""
+    missing = sorted(kit_cells_in(text) - extracted)
+    if missing:
+        raise NetlistError(f"{', '.join(missing)} not listed in {config} with parasitics, "
+                           "so it would be simulated without junction areas or wiring")
 
 
 # Verilog tokens
@@ -497,9 +536,13 @@ def main(argv=None):
     parser.add_argument("netlist", help="Yosys write_verilog -noattr output")
     parser.add_argument("spice", help="subcircuit to write")
     parser.add_argument("--cells", help="kit SPICE with the cells' pin orders (default from PDK_ROOT)")
+    parser.add_argument("--extracted", metavar="CONFIG",
+                        help="signoff configuration that must list every kit cell used with parasitics")
     args = parser.parse_args(argv)
     try:
         text = convert(args.netlist, args.cells or default_kit_spice())
+        if args.extracted:
+            check_extracted(text, read_extracted(args.extracted), args.extracted)
     except NetlistError as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1

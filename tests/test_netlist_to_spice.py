@@ -11,11 +11,13 @@ CASES = os.path.join(ROOT, "tests", "cases")
 KIT = os.path.join(CASES, "netlist_kit.spice")
 
 
-def run(netlist, kit=KIT):
+def run(netlist, kit=KIT, extracted=None):
     with tempfile.TemporaryDirectory() as folder:
         out = os.path.join(folder, "out.spice")
-        result = subprocess.run([sys.executable, SCRIPT, netlist, out, "--cells", kit],
-                                cwd=ROOT, capture_output=True, text=True)
+        command = [sys.executable, SCRIPT, netlist, out, "--cells", kit]
+        if extracted:
+            command += ["--extracted", extracted]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         text = None
         if os.path.exists(out):
             with open(out) as handle:
@@ -39,6 +41,34 @@ class KnownAnswer(unittest.TestCase):
         header = text.splitlines()[1].split()
         self.assertEqual(header[-2:], ["VDD", "VSS"])
         self.assertEqual(header[2:6], ["CLK", "RST_N", "A0", "A1"])
+
+
+class Extracted(unittest.TestCase):
+    """Every kit cell placed must be listed in the configuration with parasitics."""
+
+    def test_all_listed(self):
+        result, text = run("tests/cases/netlist_small.v", extracted="tests/cases/netlist_extracted.toml")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        with open(os.path.join(CASES, "netlist_small.spice")) as handle:
+            self.assertEqual(text, handle.read())
+
+    def test_unlisted_and_plain_cells_named(self):
+        result, text = run("tests/cases/netlist_small.v", extracted="tests/cases/netlist_extracted_short.toml")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIsNone(text)
+        self.assertIn("sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__inv_1 not listed", result.stderr)
+
+    def test_garbled_configuration(self):
+        result, text = run("tests/cases/netlist_small.v", extracted="tests/cases/netlist_extracted_garbled.toml")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIsNone(text)
+        self.assertIn("is not TOML", result.stderr)
+
+    def test_missing_configuration(self):
+        result, text = run("tests/cases/netlist_small.v", extracted="tests/cases/netlist_absent.toml")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIsNone(text)
+        self.assertIn("cannot read configuration", result.stderr)
 
 
 class Refusals(unittest.TestCase):
