@@ -15,7 +15,8 @@ Every analog block is hand-written SPICE on the kit's devices, and the access se
 SystemVerilog synthesised onto sky130_fd_sc_hd. The column (16 bit cells with their bias supplier
 and its MIM capacitors) is drawn with gdstk, and every bench that holds it simulates its Magic
 extraction. The whole macro, with the sequencer as kit cells, writes and reads its pattern in
-ngspice. The drawn column is described in doc/layout.rst.
+ngspice. Every kit cell in a bench, the sequencer's and the benches' drivers and loads, is
+simulated as Magic extracts it from the kit's layout, with its junctions and its own wiring. The drawn column is described in doc/layout.rst.
 
 ```
             A[3:0]  D[15:0]  CE WE RNG  CLK RST_N
