@@ -68,7 +68,7 @@ VSAE sae_src 0 pwl(0 0
 + {(53-early)*tclk} 0 {(53-early)*tclk+tedge} {vsup} {(55-early)*tclk} {vsup} {(55-early)*tclk+tedge} 0)
 VRNG rng_src 0 pwl(0 0 1n {rng > 0.5 ? vddl : 0})
 
-* WDE on buf_2 and SAE on buf_8, as the sequencer drives them
+* WDE on buf_2 and SAE on buf_12, as the sequencer drives them
 XBRST_N rst_n_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_4
 XBPCH_N pch_n_src 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_4
 XBWDE wde_src 0 0 vdd vdd wde sky130_fd_sc_hd__buf_2
@@ -76,7 +76,7 @@ XBD d_src 0 0 vdd vdd d sky130_fd_sc_hd__buf_4
 XBPRE pre_src 0 0 vdd vdd pre sky130_fd_sc_hd__buf_4
 XBBOOST boost_src 0 0 vdd vdd boost sky130_fd_sc_hd__buf_4
 XBRNG rng_src 0 0 vdd vdd rng_q sky130_fd_sc_hd__buf_4
-XBSAE sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8
+XBSAE sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_12
 XBWL0 wl0_src 0 0 vdd vdd wl0 sky130_fd_sc_hd__buf_4
 XBWL15 wl15_src 0 0 vdd vdd wl15 sky130_fd_sc_hd__buf_4
 XBIDLE idle_src 0 0 vdd vdd wl_idle sky130_fd_sc_hd__buf_4

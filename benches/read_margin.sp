@@ -57,7 +57,7 @@ VSAE sae_src 0 pwl(0 0
 + {(49-early)*tclk} 0 {(49-early)*tclk+tedge} {vsup} {(51-early)*tclk} {vsup} {(51-early)*tclk+tedge} 0)
 VRNG rng_src 0 pwl(0 0 1n {rng > 0.5 ? vddl : 0})
 
-* kit buffers standing in for the sequencer outputs, WDE on buf_2 and SAE on buf_8 as there
+* kit buffers standing in for the sequencer outputs, WDE on buf_2 and SAE on buf_12 as there
 XBRST_N rst_n_src vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 XBA0 addr_src vss vss vdd vdd a0 sky130_fd_sc_hd__buf_2
 XBA1 addr_src vss vss vdd vdd a1 sky130_fd_sc_hd__buf_2
@@ -69,7 +69,7 @@ XBWDE wde_src vss vss vdd vdd wde sky130_fd_sc_hd__buf_2
 XBPRE pre_src vss vss vdd vdd pre sky130_fd_sc_hd__buf_4
 XBBOOST pre_src vss vss vdd vdd boost sky130_fd_sc_hd__buf_4
 XBWLE wle_src vss vss vdd vdd wle sky130_fd_sc_hd__buf_4
-XBSAE sae_src vss vss vdd vdd sae sky130_fd_sc_hd__buf_8
+XBSAE sae_src vss vss vdd vdd sae sky130_fd_sc_hd__buf_12
 XBRNG rng_src vss vss vdd vdd rng_q sky130_fd_sc_hd__buf_2
 
 * the other 15 columns on the shared lines, estimated from their gate loads plus 60 um of met1

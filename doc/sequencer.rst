@@ -184,8 +184,9 @@ Next-state gates
    ``enabis_nand2``, ``enabis_nand3``, ``enabis_nand4``), so that synthesis cannot merge them with the
    decodes into NOR or OR-AND-invert cells, which are slow at ss_n40C_1v28. A register drives at most
    an inverter and two NANDs before the next register, and CE and WE go through two NANDs. Each state
-   register drives only these gates and one decode inverter, and phase[0], with five loads, is a
-   dfrtp_2.
+   register drives only these gates and one decode inverter (phase[0] also SAE's inverter). The
+   three phase bits are dfrtp_2: phase[0] has six loads, and in the routed flow the path from
+   phase[2] to write_run set setup at ss_n40C_1v28 with a dfrtp_1 (see :doc:`flow`).
 
 Capture registers
    A, D, WE and RNG are loaded through a clock gate enabled by READY and CE, which ticks only at e0.
@@ -204,22 +205,24 @@ Mode bits
 Read decodes
    PCH_N, WLE and SAE time the read, so they are kit NANDs placed in the RTL, NAND into NAND,
    each line two NANDs and its output buffer. Their phase inputs come through a second inverter on
-   each decode inverter, which keeps the loads off the state registers; SAE's N term takes
-   ``~phase[0]`` from the decode inverter itself. Synthesis would build these sums from NOR3,
-   OR3 and OR-AND-invert cells, which rise through two or three PMOS in series (see
+   each decode inverter, which keeps the loads off the state registers. SAE's N term, which rises
+   as phase[0] falls at e3, takes ``~phase[0]`` from an inverter of its own, and its last NAND is a
+   nand2_2 for the buf_12 behind it. Synthesis would build these sums from NOR3, OR3 and
+   OR-AND-invert cells, which rise through two or three PMOS in series (see
    :doc:`notes/sequencer_kit_cells_plain`). In the counter's six states PCH_N is
    ``w & ph0 | w & ph1 | ~write_q & ph2 | read_l & ph1``: the captured WE stands for both read
    modes in the ph2 term, where a write is held at 0 by it and a read at e0 by ph2.
 
 Output drivers
-   The synthesis script puts a kit buffer on every control output. SAE gets buf_8 because its delay
-   adds to the read access time. PCH_N, PRE, BOOST, RNG_Q and WLE get buf_4, and WDE and READY get buf_2. WDE is weaker on
+   The synthesis script puts a kit buffer on every control output. SAE gets buf_12, because it
+   must rise inside p3 of an N read at ss, 0 C, 1.62 V, where buf_8 left it 1.62 ns after e3.
+   PCH_N, PRE, BOOST, RNG_Q and WLE get buf_4, and WDE and READY get buf_2. WDE is weaker on
    purpose, so that it reaches the write drivers after the precharge is off (see
    :doc:`notes/periph_write_driver_precharge_fight`).
    A_Q and D_Q come straight from their flops.
 
-The synthesised netlist holds 73 cells with 1,003 transistors: 25 dfrtp_1 flops and one dfrtp_2,
-the clock gate, the reset delay gate, eight output buffers and 37 logic cells, 31 of them the
+The synthesised netlist holds 74 cells with 1,023 transistors: 23 dfrtp_1 flops and three dfrtp_2,
+the clock gate, the reset delay gate, eight output buffers and 38 logic cells, 32 of them the
 placed next-state, decode and read gates (counted in ``build/macro/enabis_sequencer.v`` built by
 ``make macro`` from the RTL of this page). The script fails if any register lacks its reset or if
 any latch other than the clock gate appears.

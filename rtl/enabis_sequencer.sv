@@ -93,10 +93,13 @@ module enabis_sequencer (
     // p0 and p1 phase[0] keeps it running. write_run is cleared at the edge into p5, so it is 0
     // whenever a new access starts and only ever rises together with phase[0]. The write decodes use
     // it instead of write_q for that reason.
-    // phase[0] drives five loads, the most of any register, and gets the flop of twice the drive.
+    // The three phase bits get flops of twice the drive (a dfrtp_4, with its extra output stage,
+    // is slower at these loads). phase[0] drives six loads, the most of any register, and in the
+    // routed flow phase[2] into write_run, through the wire to its two inverters, set setup at
+    // ss_n40C_1v28 with 2.3 ns of clock to Q on the single drive.
     enabis_state_flop #(.DRIVE(2)) phase0_reg (.CLK(CLK), .RST_N(RST_N), .D(phase0_next),    .Q(phase[0]));
-    enabis_state_flop #(.DRIVE(1)) phase1_reg (.CLK(CLK), .RST_N(RST_N), .D(phase[0]),       .Q(phase[1]));
-    enabis_state_flop #(.DRIVE(1)) phase2_reg (.CLK(CLK), .RST_N(RST_N), .D(phase[1]),       .Q(phase[2]));
+    enabis_state_flop #(.DRIVE(2)) phase1_reg (.CLK(CLK), .RST_N(RST_N), .D(phase[0]),       .Q(phase[1]));
+    enabis_state_flop #(.DRIVE(2)) phase2_reg (.CLK(CLK), .RST_N(RST_N), .D(phase[1]),       .Q(phase[2]));
     enabis_state_flop #(.DRIVE(1)) write_reg  (.CLK(CLK), .RST_N(RST_N), .D(write_run_next), .Q(write_run));
 
     // access capture, clocked once an access at e0
@@ -174,12 +177,15 @@ module enabis_sequencer (
     assign PCH_N = pch_d;
     assign WLE   = wle_d;
 
-    // SAE's N term takes ~phase[0] straight from the decode inverter.
-    logic sae_n_n, sae_l_n, sae_d;
+    // SAE's N term rises as phase[0] falls at e3 and takes ~phase[0] from an inverter of its own,
+    // which the decode inverter's four loads would slow by 0.1 ns. Its last NAND has twice the
+    // drive for the buf_12 behind it.
+    logic sae_ph0_n, sae_n_n, sae_l_n, sae_d;
 
-    enabis_nand3 u_sae_n (.A(ph_n[0]), .B(phd[2]), .C(read_n), .Y(sae_n_n));
-    enabis_nand3 u_sae_l (.A(phd[2]),  .B(phd[1]), .C(read_l), .Y(sae_l_n));
-    enabis_nand2 u_sae   (.A(sae_n_n), .B(sae_l_n),            .Y(sae_d));
+    enabis_inv   u_sae_ph0_n (.A(phase[0]), .Y(sae_ph0_n));
+    enabis_nand3 u_sae_n (.A(sae_ph0_n), .B(phd[2]), .C(read_n), .Y(sae_n_n));
+    enabis_nand3 u_sae_l (.A(phd[2]),    .B(phd[1]), .C(read_l), .Y(sae_l_n));
+    enabis_nand2 #(.DRIVE(2)) u_sae (.A(sae_n_n), .B(sae_l_n), .Y(sae_d));
 
     assign SAE   = sae_d;
 
@@ -235,13 +241,19 @@ module enabis_inv (
 `endif
 endmodule
 
-module enabis_nand2 (
+module enabis_nand2 #(
+    parameter int DRIVE = 1
+) (
     input  logic A,
     input  logic B,
     output logic Y
 );
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__nand2_1 cell (.A(A), .B(B), .Y(Y));
+    if (DRIVE >= 2) begin : drive_2
+        sky130_fd_sc_hd__nand2_2 cell (.A(A), .B(B), .Y(Y));
+    end else begin : drive_1
+        sky130_fd_sc_hd__nand2_1 cell (.A(A), .B(B), .Y(Y));
+    end
 `else
     assign Y = ~(A & B);
 `endif
