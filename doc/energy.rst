@@ -39,10 +39,10 @@ reported with their drivers.
 Split on the extracted column
 -----------------------------
 
-The table gives the split of the macro of commit 20b1ed0, the column extracted and the kit cells
+The table gives the split of the macro of commit d1244ee, the column extracted and the kit cells
 as Magic extracts them from the kit's layouts, at tt, 27 C, 1.80 V in N, beside the plan's budget
-for each part. It was made with ``make energy-split`` on that commit: testbench 16.49 pJ, metered
-copy 16.48 pJ.
+for each part. It was made with ``make energy-split`` on that commit: testbench 16.58 pJ, metered
+copy 16.57 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -53,22 +53,22 @@ copy 16.48 pJ.
      - Split (pJ)
    * - Boost plates (capacitor drivers)
      - 1.3
-     - 2.95
+     - 2.97
    * - Supplier logic and level shifter
      - 0.8
-     - 2.12
+     - 2.11
    * - Cells and the rest of the column
      - 0.5
      - 0.21
    * - Columns in all
      - 2.6
-     - 5.28
+     - 5.29
    * - Precharge bitline devices (return and p4 read current)
      - 1.7
      - 2.94
    * - Precharge buffers and dummy
      - 0.3
-     - 0.71
+     - 0.70
    * - Write drivers
      - 0.4
      - 0.47
@@ -80,26 +80,27 @@ copy 16.48 pJ.
      - 0.03
    * - Sequencer line buffers with their lines (PRE, BOOST, WDE, PCH_N, WLE, RNG_Q, SAE, READY)
      - 0.8
-     - 1.63
+     - 1.62
    * - Sequencer capture flops with the D_Q and A_Q lines
      - 0.3 (lines)
-     - 2.26
+     - 2.30
    * - Sequencer counter flops, clock gates and logic
      - 1.5 (cells)
-     - 2.71
+     - 2.76
    * - Total
      - 8.0
-     - 16.48
+     - 16.57
 
-The line buffers one by one: BOOST 0.45, WDE 0.38, PRE 0.37, PCH_N 0.25, WLE 0.14 and READY
+The line buffers one by one: BOOST 0.45, WDE 0.38, PRE 0.36, PCH_N 0.24, WLE 0.14 and READY
 0.04 pJ, with RNG_Q and SAE, which do not switch in a write, at 0.00. Of the last row, the counter
-flops take 1.60 pJ, the clock gates 0.44 and the logic 0.67. The columns take twice their budget.
+flops take 1.64 pJ, the clock gates 0.43 and the logic 0.69. The columns take twice their budget.
 Boost plates and supplier logic come to 5.1 pJ of the columns' 5.3 pJ, because the load capacitance
 stays on WAL in N, and the bitline return runs on 16.8 fF of drawn bitline wire against the 10 fF
-that the plan's floor assumes. The sequencer's three rows take 6.6 pJ against a budget of 2.6.
+that the plan's floor assumes. The sequencer's three rows take 6.7 pJ against a budget of 2.6.
 Most of the growth over the plain kit netlists is the cells' own junctions and wiring: the same
 ``make energy-split`` on commit 7c40838, whose sequencer still had synthesised read decodes, with
 this configuration's extracted cells gave 16.28 pJ (capture flops 2.39, counter flops 1.59, logic
 0.51 pJ), against 14.12 pJ with the kit's plain netlists (``make energy-split`` on commit 5cd952a,
-the same sequencer). The placed read decodes add 0.21 pJ: 0.16 in the logic and 0.18 in the
-precharge bitline devices, less 0.13 in the capture flops.
+the same sequencer). The placed read decodes and the phase flops of twice the drive add 0.30 pJ:
+0.18 in the logic, 0.18 in the precharge bitline devices and 0.05 in the counter flops, less
+0.09 in the capture flops.

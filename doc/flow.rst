@@ -212,9 +212,21 @@ the order made, with its worst setup slack in N and L:
    * - Reset delay gate kept dont_touch (the buffer removal had taken it out)
      - 0.042
      - 0.120
+   * - PCH_N and WLE as kit NANDs placed behind a second inverter on each decode inverter
+     - 0.057
+     - 0.119
+   * - SAE placed the same way, its N term on the decode inverter of phase[0] (CI run of e7ba089)
+     - -0.001
+     - -0.036
+   * - phase[1] and phase[2] on dfrtp_2; SAE's N term on an inverter of its own, a nand2_2 and
+       buf_12
+     - 0.047
+     - 0.006
 
-Two attempts were not kept: flops with both outputs (dfrbp_1), whose Q_N takes 3.2 ns at
-ss_n40C_1v28 against 2.1 ns for dfrtp_1's Q, gave -0.81 ns in L; and repairing in L (slow library
+Three attempts were not kept: phase[0] on dfrtp_4, whose extra output stage takes 3.43 ns from
+the clock at ss_n40C_1v28, gave -0.107 ns in N and -0.758 ns in L; flops with both outputs
+(dfrbp_1), whose Q_N takes 3.2 ns at ss_n40C_1v28 against 2.1 ns for dfrtp_1's Q, gave -0.81 ns
+in L; and repairing in L (slow library
 ss_n40C_1v28 with L's clock, fast ff_n40C_1v95) gave -0.02 ns in L and -0.03 ns in N with the
 same RTL as the second last step. At ss_n40C_1v28 a NOR or an OR-AND-invert cell, with two PMOS in
 series, turns over in 0.6 to 1.3 ns against 0.3 to 0.5 ns for a NAND, and a two-stage AND or OR
