@@ -25,9 +25,9 @@ openroad session for each range with ``flow/timing.tcl``. It prints:
 .. code-block:: text
 
    router_violations = 0
-   setup_slack = 0.0421
-   hold_slack = 0.0728
-   sequencer_area_um2 = 1206.16
+   setup_slack = 0.0056
+   hold_slack = 0.0762
+   sequencer_area_um2 = 1261.21
 
 ``setup_slack`` is the worst over the two slow corners, each timed at its own range's clock, and
 ``hold_slack`` the worst over the two fast corners (ns). The area is that of every placed cell,
@@ -128,11 +128,11 @@ clkbuf_8 to all five sinks, as in the macro, where CLK drives them directly.
 Results
 -------
 
-The figures below were printed by the bench ``flow`` in the CI run of commit 51770fc (``bash .ci/run``
-on a clean clone; the stock flow took 60 s of wall time there), and come from the routed sequencer,
-``6_final.odb`` with its extracted parasitics. ``python3 flow/run_flow.py --work /tmp/flowA`` on the
-working tree that became that commit printed the same slacks and area; the cell and die counts
-below are from that run's routed sequencer.
+The figures below were printed by the bench ``flow`` in the CI run of commit 3b9a5f9 (``bash .ci/run``
+on a clean clone), and come from the routed sequencer, ``6_final.odb`` with its extracted
+parasitics. ``python3 flow/run_flow.py --work /tmp/flowE`` on the working tree that became commit
+d1244ee, with the same RTL, printed the same slacks and area; the cell and die counts below are
+from that run's routed sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -145,32 +145,33 @@ below are from that run's routed sequencer.
      - 0
      - met
    * - Setup slack, N, ss_100C_1v60, 1.6 ns
-     - 0.042 ns
+     - 0.047 ns
      - met
    * - Setup slack, L, ss_n40C_1v28, 5.2 ns
-     - 0.120 ns
+     - 0.006 ns
      - met
    * - Hold slack, N, ff_n40C_1v95
-     - 0.073 ns
+     - 0.076 ns
      - met
    * - Hold slack, L, ff_n40C_1v56
-     - 0.358 ns
+     - 0.361 ns
      - met
    * - Cells in the routed netlist
-     - 113
+     - 126
      - 
    * - Cell area, taps included
-     - 1206 um2
+     - 1261 um2
      - 
    * - Die
-     - 3197 um2
+     - 3305 um2
      - 
 
-The 113 cells are the 26 state and capture flops, the clock gate, the reset delay gate and one the
-flow added for hold, 27 logic cells, four clock buffers and 53 buf_2 that the flow put on the ports.
-The layout adds 31 tap cells. Setup is set in N by the clock gate's enable (a state register, the
-next-state inverter, the NAND3 and the inverter into dlclkp_4's GATE) and in L by the path into
-write_run. The thinnest hold is the removal check of RST_N at the capture registers in N.
+The 126 cells are the 26 state and capture flops, the clock gate, the reset delay gate and one the
+flow added for hold, 39 logic cells, four clock buffers and inverters, and 54 buf_2, most of them
+on the ports. Setup is set in L by the path from phase[0] into phase[1], through a buffer that the
+flow put on phase[0], and in N by the clock gate's enable (phase[2], the next-state inverter, the
+NAND3 and the inverter into dlclkp_4's GATE). The thinnest hold is the removal check of RST_N at
+the capture registers in N.
 
 Closing setup
 ~~~~~~~~~~~~~

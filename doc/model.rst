@@ -131,10 +131,11 @@ transistors' in percent of the latter, which row model_access holds within 15 %.
 Results
 -------
 
-The table below was printed by the model bench in the CI sign-off run of commit ed2f1c9
+The table below was printed by the model bench in the CI sign-off run of commit 3b9a5f9
 (``bash .ci/run`` on a clean clone with an empty HOME). The model columns come from the model,
 fitted in that run. The transistor column comes from ``benches/read_access.sp`` on the macro with
-the column as Magic extracted it and the other blocks as schematics. The error is the model's
+the column as Magic extracted it, the kit cells as Magic extracts them from the kit's layouts and
+the other blocks as schematics; the block runs of the fit hold the same kit cells. The error is the model's
 access against the transistors', in percent of the latter, and row model_access holds it within
 15 %. The split is the model's smaller split of the two reads (capped at VDD). VWAL is the model's
 level at the first write, as a share of VDD.
@@ -153,106 +154,109 @@ level at the first write, as a share of VDD.
      - Resolving split (mV)
    * - tt, 27 C
      - N
-     - 1.768
-     - 1.773
-     - 0.26
-     - 931
+     - 1.659
+     - 1.683
+     - 1.38
+     - 872
      - -0.102
-     - 3.1
+     - 2.6
    * - ss, 0 C
      - N
-     - 1.835
-     - 1.834
-     - 0.01
-     - 169
-     - -0.109
-     - 3.0
+     - 1.706
+     - 1.742
+     - 2.05
+     - 156
+     - -0.108
+     - 2.6
    * - ff, 85 C
      - N
-     - 1.740
-     - 1.743
-     - 0.20
+     - 1.613
+     - 1.647
+     - 2.01
      - 1980
      - -0.107
-     - 4.6
+     - 4.3
    * - sf, 0 C
      - N
-     - 1.805
-     - 1.818
-     - 0.70
-     - 331
+     - 1.702
+     - 1.719
+     - 0.99
+     - 310
      - -0.096
-     - 3.5
+     - 2.5
    * - fs, 85 C
      - N
-     - 1.826
-     - 1.820
-     - 0.35
-     - 690
-     - -0.096
-     - 3.0
+     - 1.712
+     - 1.728
+     - 0.92
+     - 641
+     - -0.095
+     - 2.5
    * - tt, 27 C
      - L
-     - 5.560
-     - 5.432
-     - 2.35
-     - 785
+     - 5.327
+     - 5.337
+     - 0.20
+     - 752
      - -0.301
-     - 73.5
+     - 3.5
    * - ss, 0 C
      - L
-     - 6.159
-     - 6.137
-     - 0.35
-     - 68
+     - 5.487
+     - 5.431
+     - 1.04
+     - 59
      - -0.316
-     - 3.8
+     - 11.2
    * - ff, 85 C
      - L
-     - 5.503
-     - 5.471
-     - 0.59
+     - 5.237
+     - 5.242
+     - 0.08
      - 1500
-     - -0.311
-     - 9.9
+     - -0.310
+     - 55.1
    * - sf, 0 C
      - L
-     - 5.958
-     - 6.056
-     - 1.62
-     - 172
-     - -0.289
-     - 2.8
+     - 5.295
+     - 5.265
+     - 0.57
+     - 150
+     - -0.288
+     - 20.5
    * - fs, 85 C
      - L
-     - 5.612
-     - 5.583
-     - 0.52
-     - 955
+     - 5.483
+     - 5.424
+     - 1.08
+     - 927
      - -0.282
-     - 9.2
+     - 7.0
 
 Most of the access is the clock period between the wordline's edge and SAE's, which the model
 takes exactly. What it fits is the difference of two delays through the same sequencer and the
-latch delay, and those come within about 0.13 ns of the transistors at every corner. In the same
-run ``VWAL_WRITE_V`` was 0 at eight of the ten corners and ranges, -0.003 V at sf in N and
--0.025 V at sf in L.
+latch delay, and those come within 0.06 ns of the transistors at every corner. In the same run
+``VWAL_WRITE_V`` was 0 at eight of the ten corners and ranges, -0.003 V at sf in N and -0.025 V at
+sf in L. Row model_access_kit_cells of ``signoff/enabis.toml`` holds the ss, 0 C, L case on its own,
+where the kit cells' junctions and wiring moved the wordline most against SAE
+(:doc:`notes/sequencer_kit_cells_plain`).
 
-The resolving split is 73.5 mV at tt in L, against 3 to 10 mV elsewhere. In that periphery run
+The resolving split is 55.1 mV at ff in L and 20.5 mV at sf in L, against 2.5 to 11.2 mV
+elsewhere. In the CI run of commit ed2f1c9 it was 73.5 mV at tt in L; in that periphery run
 the outputs of the columns with splits of 2 to 54 mV stayed at 0 in the read of ones, while the
 1.2 mV column and those of 70 mV and more rose. SAE's rise kicks both bitlines down by about
 200 mV through the input pair, and the higher line takes slightly more of it, so a small split can
 reverse just as the latch decides (doc/notes/sense_amp_kickback.rst). The model then gives X on a
-read whose split is below 73.5 mV at that corner. It puts the macro's reads at tt in L at a split
-of 0.79 V, and no row is touched.
+read whose split is below the resolving split of its corner. In the run of commit 3b9a5f9 it puts
+the macro's reads in L at splits of 59 mV to VDD (1,500 mV, the cap), and no row is touched.
 
 A reset clears the latches and holds them cleared for as long as RST_N is low. The first version
 cleared them only on RST_N's falling edge, and the logic bench's reset section showed the fault: a
 read cut by reset after its sense amplifiers had fired but before their latch edge left that edge
 scheduled, and the word appeared on Q at the release (doc/notes/model_reset_latch.rst).
 
-Each model run took 2.5 to 3.3 minutes in that CI run, of which about 40 s were the block runs
-and the rest the transistors' read.
+Each model run took 5.8 to 7.0 minutes in the CI run of commit 3b9a5f9, of which about 40 s were
+the block runs and the rest the transistors' read.
 
 Planted fault
 -------------

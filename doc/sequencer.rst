@@ -143,8 +143,8 @@ Read data
 ---------
 
 SAE rises at e3 in N and at e2 in L, and the sense amplifiers hold Q while SAE is low, until SAE of
-the next read rises. At the slow corners SAE follows its edge by 1.52 ns in N (ss, 85 C, 1.62 V)
-and 3.71 ns in L (ss, 0 C, 1.30 V) (see the measured figures below), and the latch needs its own
+the next read rises. At the slow corners SAE follows its edge by up to 1.44 ns in N (ss, 0 C,
+1.62 V) and 3.48 ns in L (ss, 0 C, 1.30 V) (see the measured figures below), and the latch needs its own
 resolution time on top, so Q should be read from e5 on in N and from e4 on in L. The window closes when SAE of the next read rises after
 that read's e3 (N) or e2 (L). For example, with the 1.6 ns bench clock in N and a read whose e0 is at
 13.6 ns, e5 is at 21.6 ns. If a second read starts at its e0 of 23.2 ns, its SAE follows its e3 at
@@ -266,73 +266,101 @@ every edge of the phase table from the clock crossing half of VDD at the macro's
 200 ohm) to the line crossing half of VDD inside the macro, where each line carries its 16 columns
 and its wire estimate. It echoes each edge on its own line and prints the latest one
 (``edge_latest``, ``edge_share`` of the period), the wordline's lead on SAE (``wordline_lead``) and
-the smallest bitline split at SAE over the 16 columns (``split_min``). The N column is from
-``signoff sim signoff/enabis.toml read_access --corner ss --at rng=0 --at temp=85``, the L column
-from the transistors' read of ``signoff sim signoff/enabis.toml model --corner ss --at rng=1``,
-both on the sequencer of this page. Delays are in ns after the edge named.
+the smallest bitline split at SAE over the 16 columns (``split_min``). All three columns are from
+the CI run of commit 3b9a5f9: the first from row read_access, the others from the transistors'
+read of the model bench at ss in each range. Delays are in ns after the edge named, the later of
+the two writes or reads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
-   * - Edge, the later of the two writes or reads
+   * - Edge
      - ss, 85 C, 1.62 V, N, 1.6 ns
+     - ss, 0 C, 1.62 V, N, 1.6 ns
      - ss, 0 C, 1.30 V, L, 5.2 ns
    * - Write: PCH_N rise, e0
      - 1.37
-     - 3.33
+     - 1.42
+     - 3.34
    * - Write: WDE rise, e0
-     - 1.66
-     - 4.32
+     - 1.67
+     - 1.79
+     - 4.35
+   * - Write: D_Q0 and D_Q15 change, e0
+     - 1.09, 1.43
+     - 1.13, 1.53
+     - 2.68, 3.71
    * - Write: PRE and BOOST rise, e1
-     - 1.39, 1.49
-     - 3.67, 4.01
+     - 1.37, 1.48
+     - 1.45, 1.58
+     - 3.59, 3.93
    * - Write: WLE rise, e2
      - 1.31
-     - 3.18
-   * - Write: WDE, PCH_N, PRE and BOOST fall, e4
-     - 1.40, 1.56, 1.26, 1.32
-     - 3.23, 3.67, 3.07, 3.18
-   * - Write: WLE fall, e5
      - 1.34
-     - 3.26
+     - 3.13
+   * - Write: WDE, PCH_N, PRE and BOOST fall, e4
+     - 1.43, 1.59, 1.29, 1.34
+     - 1.49, 1.66, 1.37, 1.41
+     - 3.37, 3.80, 3.21, 3.30
+   * - Write: WLE fall, e5
+     - 1.35
+     - 1.40
+     - 3.32
    * - Read: WLE rise (e2 in N, e1 in L)
      - 1.38
-     - 3.53
+     - 1.43
+     - 3.39
    * - Read: PCH_N rise (e2 in N, e1 in L)
      - 1.41
-     - 3.67
+     - 1.46
+     - 3.51
    * - Read: SAE rise (e3 in N, e2 in L)
-     - 1.52
-     - 3.71
+     - 1.37
+     - 1.44
+     - 3.48
+   * - Read: WLE fall (e4 in N, e3 in L)
+     - 1.51
+     - 1.59
+     - 3.66
    * - Read: SAE fall (e5 in N, e4 in L)
      - 1.43
-     - 3.52
-   * - Read: WLE fall (e4 in N, e3 in L)
-     - 1.48
-     - 3.68
+     - 1.49
+     - 3.72
    * - Read: PCH_N fall, e5
-     - 1.51
-     - 3.45
+     - 1.52
+     - 1.58
+     - 3.71
    * - READY fall at e0, rise at e5
-     - 1.17, 1.16
-     - 2.88, 2.84
+     - 1.18, 1.18
+     - 1.19, 1.27
+     - 2.90, 3.05
    * - Read: wordline up before SAE, the shorter of the two reads
-     - 1.20
-     - 4.07
+     - 1.06
+     - 1.05
+     - 3.97
    * - Read: smallest split at SAE over both reads (mV)
-     - 253
-     - 48.2
+     - 221.2
+     - 104.0
+     - 47.8
+   * - Read access, wordline to Q (ns)
+     - 1.766
+     - 1.742
+     - 5.431
    * - Latest edge (share of the period)
-     - 1.66 (1.04), WDE at e0
-     - 4.32 (0.83), WDE at e0
+     - 1.67 (1.04)
+     - 1.79 (1.12)
+     - 4.35 (0.84)
 
-Every output settles inside its phase in L at ss, 0 C, 1.30 V. In N at ss, 85 C, 1.62 V every
-output settles inside its phase but WDE, whose rise after e0 crosses half of VDD up to 0.06 ns
-after e1: WDE is on buf_2 on purpose (see Output drivers), and PRE, which releases WAL for the
-boost, follows e1 by 1.38 ns, so the bitlines are driven while WAL is still grounded. The read
-opens its wordline a phase ahead of SAE less the decoder's delay, and PCH_N rises with WLE, before
-the decoder raises the wordline.
+Every output settles inside its phase in L at ss, 0 C, 1.30 V, the latest (WDE) 4.35 ns after e0
+in the 5.2 ns cycle. In N at the slow corners two write edges cross half of VDD after the next
+edge: WDE's rise, up to 0.19 ns after e1 at ss, 0 C, 1.62 V (0.07 ns at 85 C), and PCH_N's fall at
+e4, up to 0.06 ns after e5. WDE is on buf_2 on purpose (see Output drivers), and PRE, which
+releases WAL for the boost, follows e1 by 1.45 ns, so the bitlines are driven while WAL is still
+grounded. PCH_N's late fall starts the bitline return at e5, 1.3 ns before WLE falls, so the
+wordline still closes on bitlines back at VDD. In a read the wordline opens a phase ahead of SAE
+less the decoder's delay, and PCH_N rises with WLE, before the decoder raises the wordline. D_Q0
+and D_Q15 change 0.20 to 0.69 ns before WDE rises in N and 0.58 to 1.74 ns before it in L.
 
 The write energy of the whole macro and its split over the sequencer's parts are in
 :doc:`energy`.

@@ -32,20 +32,34 @@ Cause
 
 Fix
    PCH_N, WLE and SAE are kit NANDs placed in the RTL, NAND into NAND, fed by a second inverter on
-   each decode inverter, so each line runs through two NANDs and its output buffer and the state
-   registers carry no new load. The phase table is unchanged. signoff/enabis.toml lists every kit
-   cell that a bench or the sequencer uses with ``parasitics = "c"``, so every macro bench and the
-   model's block runs simulate the cells as extracted from the kit's layouts, and the typer stops
-   when the sequencer uses a kit cell that is not listed there.
+   each decode inverter, so each line runs through two NANDs and its output buffer. The phase
+   table is unchanged. signoff/enabis.toml lists every kit cell that a bench or the sequencer uses
+   with ``parasitics = "c"``, so every macro bench and the model's block runs simulate the cells as
+   extracted from the kit's layouts, and the typer stops when the sequencer uses a kit cell that is
+   not listed there.
 
-   A first fix placed only PCH_N and WLE. Synthesis then rebuilt SAE from an OR3 with an inverted
-   input and an AND-OR-invert, and in ``signoff sim signoff/enabis.toml read_access --corner ss
-   --at rng=0 --at temp=85`` SAE rose 2.24 ns after e3, past e4 in the 1.6 ns cycle. SAE is now
-   placed the same way.
+   A first fix placed only PCH_N and WLE (commit 20b1ed0). Synthesis then rebuilt SAE from an OR3
+   with an inverted input and an AND-OR-invert; placed the same way behind the decode inverter of
+   phase[0] and buf_8, SAE still rose 1.62 ns after e3 at ss, 0 C, 1.62 V in the model's
+   periphery block (flop 0.76 ns, decode inverter 0.18, NAND3 0.12, NAND2 0.19, buf_8 into the
+   line 0.38), past e4, and the model bench stopped there in the CI run of commit e7ba089. SAE's N
+   term now takes ~phase[0] from an inverter of its own, its last NAND is a nand2_2 and its buffer a
+   buf_12: 1.43 ns in the same block deck (nand2_2 and buf_12 alone gave 1.54 ns; nand2_4, buf_16
+   and the inverter 1.45 ns). The assist and read_margin benches drive SAE through buf_12 as the
+   sequencer does.
+
+   In the same CI run the routed flow missed setup by 0.036 ns at ss_n40C_1v28 (phase[2] into
+   write_run, 2.3 ns of clock to Q on a dfrtp_1). phase[1] and phase[2] are now dfrtp_2 like
+   phase[0], which gives 0.006 ns in L and 0.047 ns in N (``python3 flow/run_flow.py``, twice, the
+   same figures). A dfrtp_4 on phase[0] gave -0.758 ns in L: its extra output stage takes 3.43 ns
+   from the clock at that load.
 
 The runs
-   All on the extracted column with the kit cells extracted, from ``signoff sim`` on the fixed
-   sequencer:
+   All on the extracted column with the kit cells extracted, from ``signoff sim``. The first
+   column is the sequencer of commit 7c40838, the second the first fix (commit 20b1ed0, the
+   transistors' read of ``signoff sim signoff/enabis.toml model --corner ss --at rng=1``), the third
+   the same first fix in ``signoff sim signoff/enabis.toml read_access --corner ss --at rng=0 --at
+   temp=85``.
 
    .. list-table::
       :header-rows: 1
@@ -53,8 +67,8 @@ The runs
 
       * - Figure
         - ss, 0 C, 1.30 V, L, before
-        - ss, 0 C, 1.30 V, L, fixed
-        - ss, 85 C, 1.62 V, N, fixed
+        - ss, 0 C, 1.30 V, L, first fix
+        - ss, 85 C, 1.62 V, N, first fix
       * - WLE rise after its edge (ns)
         - 5.58
         - 3.53
@@ -84,10 +98,9 @@ The runs
         - 5.644
         - 1.925
 
-   The fixed L column comes from the transistors' read of ``signoff sim signoff/enabis.toml model
-   --corner ss --at rng=1``, where the model, fitted from block runs with the extracted cells, read
-   in 5.662 ns against the transistors' 5.644 ns, 0.31 % apart. Against the first fix (PCH_N and
-   WLE placed, SAE synthesised) it was 0.87 %. In N at ss, 85 C, WDE crosses half of VDD 1.62 to
-   1.66 ns after e0, up to 0.06 ns into p1. The write driver takes a bitline below 10 % of VDD
-   0.55 ns after WDE even at 1.30 V (the sizing note in ``cells/enabis_write_driver.spice``), and PRE
-   releases WAL 1.38 ns after e1, so the bitlines still fall on a grounded WAL.
+   In that L run the model, fitted from block runs with the extracted cells, read in 5.662 ns
+   against the transistors' 5.644 ns, 0.31 % apart. In N at ss, 85 C, WDE crosses half of VDD 1.62
+   to 1.66 ns after e0, up to 0.06 ns into p1. The write driver takes a bitline below 10 % of VDD
+   0.55 ns after WDE even at 1.30 V (the sizing note in ``cells/enabis_write_driver.spice``), and
+   PRE releases WAL 1.38 ns after e1, so the bitlines still fall on a grounded WAL. The present
+   sequencer's edges at every slow corner are in :doc:`../sequencer`.

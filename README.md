@@ -57,53 +57,50 @@ doc/cell_record.rst.
 
 ## Results
 
-Every row below was printed by the CI run of commit 51770fc (`bash .ci/run` on a clean clone with
+Every row below was printed by the CI run of commit 3b9a5f9 (`bash .ci/run` on a clean clone with
 an empty HOME, which calls `make check` and so `signoff run` on `signoff/enabis.toml` and
 `signoff/enabis_column.toml`, then `make datasheet` on that run). It ended SIGNOFF OPEN for the
-macro, every failure on the pending list, and SIGNOFF PASS for the drawn column, in 3,353 s of wall
-time on 8 cores. "Extracted" means that the bench held the drawn column as Magic extracted it
-(capacitance only) and the other blocks as schematics; "schematic" means that the bench holds no
-column. signoff labels every row of the macro's configuration "on the schematic", because that
-configuration is of kind models; the run logs show the column extracted by Magic. Margin rows
-take 30 fixed-seed mismatch samples at each corner, read_mismatch and write_mismatch 20. The
-stress rows are judged at each range's highest supply (1.98 V and 1.50 V) at every corner. The CI
-run of commit 81b3336, whose reset test reads the sequencer on the model's own instance, printed
-the same figures in 3,217 s, with the lock compared (LOCK PASS) and the same two rows open.
+macro, every failure on the pending list, and SIGNOFF PASS for the drawn column, in 5,909 s of wall
+time on 8 cores. "Extracted" means that the bench held the drawn column as Magic extracted it (capacitance only), the kit cells as Magic
+extracts them from the kit's layouts and the other blocks as schematics; "schematic" means that
+the bench holds no column. signoff labels every row of the macro's configuration "on the
+schematic", because that configuration is of kind models; the run logs show the column extracted
+by Magic. Margin rows take 30 fixed-seed mismatch samples at each corner, read_mismatch and
+write_mismatch 20. The stress rows are judged at each range's highest supply (1.98 V and 1.50 V)
+at every corner.
 
 | Row | Limit | Result | Netlist | Bench, corner and range |
 |---|---|---|---|---|
 | pattern_typical | 288 bits | 288 in N and in L | extracted | pattern, tt, 27 C |
 | pattern | 288 bits at every corner | 288 at all five corners in both ranges | extracted | pattern, each corner |
 | column_vwal | <= 0.03 VDD | 0.0247 VDD worst (fs, L) | extracted | column, five corners, both ranges |
-| vwal | <= 0.03 VDD | 0.0205 VDD worst (fs, L) | extracted | assist, five corners, both ranges |
-| stress_write | <= 2.3 V | 2.274 V worst (ss, 0 C, N, 1.98 V) | extracted | assist, five corners, both ranges |
-| stress_idle | <= 1.98 V | **2.0008 V at ss, 0 C in N, 1.98 V, missed**; 1.9896 V at tt, 1.9938 V at sf, 1.9928 V at fs, 1.9826 V at ff; at most 1.5070 V in L at 1.50 V | extracted | assist, five corners, both ranges |
-| read_access | <= 4.0 ns | 1.39 ns | extracted | read_access, ss, 85 C, 1.62 V |
-| model_access | <= 15 % | 3.61 % worst (sf, N: model 1.340 ns against 1.390 ns) | model against extracted | model, five corners, both ranges |
-| read_access_low (stretch) | <= 6.0 ns | 4.73 ns | extracted | read_access, ss, 0 C, 1.30 V |
+| vwal | <= 0.03 VDD | 0.0208 VDD worst (fs, L) | extracted | assist, five corners, both ranges |
+| stress_write | <= 2.3 V | 2.275 V worst (ss, 0 C, N, 1.98 V) | extracted | assist, five corners, both ranges |
+| stress_idle | <= 1.98 V | **2.0012 V at ss, 0 C in N, 1.98 V, missed**; 1.9907 V at tt, 1.9947 V at sf, 1.9943 V at fs, 1.9827 V at ff; at most 1.5070 V in L at 1.50 V | extracted | assist, five corners, both ranges |
+| read_access | <= 4.0 ns | 1.77 ns | extracted | read_access, ss, 85 C, 1.62 V |
+| model_access | <= 15 % | 2.05 % worst (ss, N: model 1.706 ns against 1.742 ns) | model against extracted | model, five corners, both ranges |
+| model_access_kit_cells (project row) | <= 15 % | 1.04 % (model 5.487 ns against 5.431 ns) | model against extracted | model, ss, 0 C, 1.30 V |
+| read_access_low (stretch) | <= 6.0 ns | 5.43 ns | extracted | read_access, ss, 0 C, 1.30 V |
 | read_mismatch | 4 of 4 reads | 4 in every sample | extracted | read_margin, ss, 0 C, both ranges, 20 samples |
 | write_mismatch (project row) | 4 of 4 writes | 4 in every sample | extracted | read_margin, ss and sf, 0 C, both ranges, 20 samples |
-| write_energy | <= 8 pJ | **14.12 pJ, missed** | extracted | energy, tt, 1.8 V |
-| standby_leakage (stretch) | <= 2 nA a bit | **3.22 nA, missed** | extracted | leakage, ff, 85 C, 1.98 V |
+| write_energy | <= 8 pJ | **16.58 pJ, missed** | extracted | energy, tt, 1.8 V |
+| standby_leakage (stretch) | <= 2 nA a bit | **3.24 nA, missed** | extracted | leakage, ff, 85 C, 1.98 V |
 | read SNM, mean - 4 sigma | >= 60 mV | 183 mV (lowest mean 229.8 mV at ff 85 C, highest sigma 11.7 mV at fs 0 C) | schematic | snm, 1.30 V, five corners, 0 and 85 C |
 | write margin N, mean - 4 sigma | >= 100 mV | 186 mV (lowest mean 321.9 mV at sf, highest sigma 34.0 mV at tt) | schematic | write_margin, 1.62 V, 0 C, five corners |
 | write margin L, mean - 4 sigma | >= 100 mV | 316 mV (lowest mean 401.0 mV at ss, highest sigma 21.3 mV at ss) | schematic | write_margin, 1.30 V, 0 C, five corners |
-| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.63 mV in N, 5.91 mV in L | schematic | sense_offset, tt |
-| logic_failures | 0 | 0 of 313,483 checks in each range | RTL and model | logic, tt fits of N (1.6 ns) and L (5.2 ns) |
+| sense_offset_sigma (stretch, no bound) | 8 mV planned | 6.67 mV in N, 5.91 mV in L | schematic | sense_offset, tt |
+| logic_failures | 0 | 0 of 314,441 checks in each range | RTL and model | logic, tt fits of N (1.6 ns) and L (5.2 ns) |
 | logic_reset_unknowns | 0 | 0 of 225 output bits | RTL and model | logic, reset test |
 | flow_violations | 0 | 0 | routed sequencer | flow |
-| flow_setup_slack | >= 0 ns | 0.0421 ns (N, ss_100C_1v60; 0.1202 ns in L, ss_n40C_1v28) | routed sequencer, extracted wiring | flow |
-| flow_hold_slack | >= 0 ns | 0.0728 ns (N, ff_n40C_1v95; 0.3576 ns in L, ff_n40C_1v56) | routed sequencer, extracted wiring | flow |
+| flow_setup_slack | >= 0 ns | 0.0056 ns (L, ss_n40C_1v28; 0.0469 ns in N, ss_100C_1v60) | routed sequencer, extracted wiring | flow |
+| flow_hold_slack | >= 0 ns | 0.0762 ns (N, ff_n40C_1v95; 0.3610 ns in L, ff_n40C_1v56) | routed sequencer, extracted wiring | flow |
 
-The read access rows fell from 1.94 ns and 6.14 ns in the CI run of commit ed2f1c9 to 1.39 ns and
-4.73 ns with the restructured sequencer of commit 51770fc; the read_access deck is the same in both,
-and the sequencer's netlist is the only change to the macro's circuits between them
-(doc/sequencer.rst). The row counts from the wordline's rise to Q, and the wordline and SAE rise on
-successive clock edges, so a slower wordline path shortens it. A copy of the CI run's ss, 0 C, L
-deck with the edges measured (ngspice outside CI, not held to one thread; it read 4.68 ns against
-4.73 ns) put WLE 3.46 ns and the wordline 4.75 ns after their clock edge, SAE 2.64 ns after the
-next edge and Q 1.47 ns after SAE: Q came 9.3 ns after the edge that raises the wordline, well
-before e4, from which the datasheet gives Q as valid in L.
+The read access rows count from the wordline's rise to Q. In the CI run of commit 51770fc they
+read 1.39 ns and 4.73 ns, with the kit's plain cell netlists, which have no junctions or wiring,
+and with synthesised read decodes whose slow stages put the wordline late and close to SAE. With
+the kit cells as extracted and PCH_N, WLE and SAE as placed NANDs, the wordline opens a phase ahead
+of SAE less the decoder's delay, so both rows read longer (doc/notes/sequencer_kit_cells_plain.rst;
+the edges at the slow corners are in doc/sequencer.rst).
 
 The drawn column is 9.34 x 78.82 um, 736.18 um2 or 46.0 um2 a bit (`enabis_column.area_um2`),
 and carries 251.8 fF of extracted wiring. In the CI run of commit ed2f1c9, against the schematic
@@ -130,15 +127,15 @@ with ngspice's default solver and 40 s for 30 ns with KLU, which the macro bench
 pattern runs at 27 and 85 C used to stall in the first write's boost phase; the cause was the
 series resistance of the kit's WAL well diode card (doc/notes/macro_run_time.rst), and the drawn
 column carries no diode card at all. The macro benches take a 250 ps step ceiling in L and
-100 ps in N. With the extracted column an N pattern run takes 15.6 CPU minutes at tt and an L run
-19.4 (single `signoff sim` runs beside one other simulation), against 14.5 and 17.3 on the
-schematic with estimates and budgets of 10 and 20. Each macro run holds about 3 GB, so `make
-check` runs signoff with five jobs at most. CI took 3,353 s for commit 51770fc and 3,217 s for
-81b3336, over its 45-minute budget (3,036 s for ed2f1c9, 3,160 s for bfe22ba without the model
-bench). The ten pattern runs are the bulk, 13.4 to 15.8 minutes of wall time each in N and 17.1 to
-19.1 in L with one thread, five jobs on 8 cores (12.9 to 15.8 and 16.9 to 18.7 for 81b3336); the ten model runs took 2.8 to 4.0 minutes each, and the flow bench's stock flow 60 s.
-The CI on commit b7e9212, with the same circuits and figures as ed2f1c9, took 3,779 s: every run
-was about a quarter slower on the host that day.
+100 ps in N. With the extracted column an N pattern run took 15.6 CPU minutes at tt and an L run
+19.4 (single `signoff sim` runs beside one other simulation, kit cells from the kit's SPICE),
+against budgets of 10 and 20. Each macro run holds about 3 GB, so `make check` runs signoff with
+five jobs at most. In the CI run of commit 3b9a5f9, with the kit cells as extracted, the ten pattern
+runs took 19.6 to 23.5 minutes of wall time each in N and 24.3 to 26.8 in L with one thread, five
+jobs on 8 cores (13.4 to 15.8 and 17.1 to 19.1 for commit 51770fc), the ten model runs 5.8 to 7.0
+minutes, and the whole CI 5,909 s, over its 45-minute budget (3,353 s for 51770fc). Slices of the
+pattern deck run side by side put about a tenth of that growth on the circuit (signoff/pending,
+row cpu_time).
 
 ## Running it
 
