@@ -116,23 +116,153 @@ read_snm_mean (60 mV), write_margin_n_mean and write_margin_l_mean (100 mV), rea
 row met here is met by the nominal cell only. The sigma rows and sense_offset_sigma have no nominal
 figure and are not judged.
 
-The 2 MHz clock
----------------
+The lowest clock
+----------------
 
-The lowest clock of the macro is 2 MHz, set by WAL leakage while WAL floats for three phases,
-and its worst case is ff, 85 C in L. The assist deck takes its clock from ``.param tclk``, which
-``--at tclk=500e-9`` overrides because signoff restates every ``--at`` parameter after the deck.
-The deck's transient, however, is ``.tran 20p {60*tclk}``, which at 2 MHz is 1.5 million time
-points, and its last phase-end sample is rounded onto the stop time. The deck needs this one line
-changed::
+WAL floats while it is pumped, from e1 to e4, and leaks, so a slow clock lets VWAL drift from its
+setting. The assist deck takes its clock from ``.param tclk``, which ``--at tclk=...`` overrides
+because signoff restates every ``--at`` parameter after the deck. The deck's transient, however,
+is ``.tran 20p {60*tclk}``, which at 2 MHz is 1.5 million time points, and its last phase-end
+sample is rounded onto the stop time. The deck needs this one line changed::
 
     .tran {max(20e-12, tclk/400)} {60*tclk+tedge}
 
-which keeps the 20 ps step at both bench clocks. Until it has it, the script writes a copy of the
-deck with that line under ``build/crossings/assist_slow_clock.sp`` and runs it as the bench
-assist_slow_clock, whose figures it holds to the rows of assist::
+which keeps the 20 ps step at both bench clocks. Until it has it, ``scripts/crossings.py`` writes a
+copy of the deck with that line under ``build/crossings/assist_slow_clock.sp`` and runs it as the
+bench assist_slow_clock, whose figures it holds to the rows of assist.
 
-    signoff sim scripts/crossings.toml assist_slow_clock --corner ff -j 1 --at rng=1 --at tclk=5e-07 --samples 0
+The runs below took that copy with the extracted column and the kit cells as extracted from the
+kit's layouts, on commit c616419, under a configuration made of signoff/enabis.toml and the bench
+assist_slow_clock (nominal, one thread each)::
+
+    signoff sim CONFIG assist_slow_clock --corner CORNER -j 1 --at rng=R --at tclk=T [--at vdd=V | --at vddl=V] --samples 0
+
+Each corner runs at its own supply, and fs in both ranges also at the range's highest. The bench
+clock's figures are from row vwal in the CI run of commit 3b9a5f9. A bold entry misses the
+0.03 VDD of row vwal.
+
+.. list-table:: vwal_error (VDD) against the clock, extracted column
+   :header-rows: 1
+
+   * - Corner
+     - Range, supply
+     - Bench clock
+     - 50 MHz
+     - 20 MHz
+     - 10 MHz
+     - 4 MHz
+     - 2 MHz
+   * - tt, 27 C
+     - N, 1.80 V
+     - 0.0043
+     -
+     -
+     -
+     -
+     - 0.0048
+   * - ss, 0 C
+     - N, 1.62 V
+     - 0.0113
+     -
+     -
+     -
+     -
+     - 0.0106
+   * - sf, 0 C
+     - N, 1.62 V
+     - 0.0070
+     -
+     -
+     -
+     -
+     - 0.0083
+   * - fs, 85 C
+     - N, 1.62 V
+     - 0.0095
+     -
+     -
+     -
+     -
+     - 0.0215
+   * - fs, 85 C
+     - N, 1.98 V
+     - 0.0069
+     -
+     -
+     -
+     -
+     - 0.0213
+   * - ff, 85 C
+     - N, 1.98 V
+     - 0.0092
+     -
+     -
+     -
+     -
+     - 0.0083
+   * - tt, 27 C
+     - L, 1.40 V
+     - 0.0046
+     -
+     -
+     - 0.0034
+     -
+     - 0.0047
+   * - ss, 0 C
+     - L, 1.30 V
+     - 0.0194
+     -
+     -
+     - 0.0180
+     -
+     - 0.0177
+   * - sf, 0 C
+     - L, 1.30 V
+     - 0.0157
+     -
+     -
+     - 0.0149
+     -
+     - 0.0197
+   * - fs, 85 C
+     - L, 1.30 V
+     - 0.0205
+     - 0.0210
+     - 0.0218
+     - 0.0266
+     - **0.0327**
+     - **0.0396**
+   * - fs, 85 C
+     - L, 1.50 V
+     - 0.0208
+     -
+     - 0.0220
+     - 0.0255
+     - 0.0297
+     - **0.0367**
+   * - ff, 85 C
+     - L, 1.50 V
+     - 0.0131
+     -
+     -
+     - 0.0123
+     -
+     - 0.0103
+
+In N every corner stays inside the row at 2 MHz. In L, fs, 85 C leaves the 0.03 VDD band at 2 MHz
+at both supplies and at 4 MHz at 1.30 V, and stays inside at 10 MHz (0.0266 VDD at 1.30 V). The
+pump leaves WAL about 0.019 VDD shallow of its setting there (-0.365 V against -0.39 V at
+1.30 V, 2 MHz), and the floating WAL then rises about 13 mV a microsecond toward ground, so the
+leak adds to the shortfall. At ff, 85 C the pump overshoots (-0.465 V against -0.45 V at 1.50 V)
+and WAL rises about 7.5 mV a microsecond toward its setting, so the leak there shrinks the error,
+and ff, 85 C is not the worst case at a slow clock. The lowest clock is therefore 2 MHz in N and
+10 MHz in L. The leak is the level shifter's off pull-up XMP4, 4.8 nA into WAL at fs, 85 C,
+1.30 V (doc/notes/assist_lowest_clock_l.rst).
+
+In every run of the table stress_write stays inside its row (at most 2.2075 V, ff in N at 2 MHz),
+and stress_idle in L is at most 1.5355 V (fs, 1.50 V, 20 MHz). stress_idle at 1.98 V in N at
+2 MHz is 1.9909 V at fs and 1.9842 V at ff against 1.98 V, the miss that row stress_idle already
+lists at the bench clock.
 
 Results
 -------
@@ -356,11 +486,9 @@ macro netlist did not change during the run.
      - 5.898
      - read_access_low (stretch), met
 
-The 2 MHz run at ff, 85 C, 1.50 V in L gave vwal_error 0.0070 VDD, stress_write 2.038 V and
-stress_idle 1.531 V, all three inside their rows. The same corner at the bench clock gave
-0.0133 VDD, 2.040 V and 1.699 V (``signoff sim scripts/crossings.toml assist --corner ff -j 1
---at rng=1 --samples 0``, run after the crossings on the newer assist deck), so the leakage of
-the floating WAL over the long phases does not use up the VWAL budget.
+The 2 MHz run of this table, at ff, 85 C, 1.50 V in L, gave vwal_error 0.0070 VDD, stress_write
+2.038 V and stress_idle 1.531 V on the schematic of the time. The present circuits at slow clocks
+are under The lowest clock above.
 
 The cell table gives the nominal read_snm, write_margin, read current and write floor of the cell
 and the nominal offset of the sense amplifier, which has no mismatch in these runs. In the column

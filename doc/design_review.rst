@@ -77,10 +77,9 @@ yet" names the part still to come that will cover it; those parts stand in ``sig
      - Level shifter NMOS sources on WAL in the grounded substrate forward-bias by 0.45 V in L at ff,
        85 C, and leak 5 to 16 mV off WAL over the pulse.
      - Every NMOS with a terminal on WAL sits in the WAL p-well inside a deep n-well tied to VDD.
-       Lowest clock 2 MHz.
+       Lowest clock 2 MHz in N and 10 MHz in L (C1).
      - Row vwal at ff and fs, 85 C, in L (extracted column, with XMN4 and XMN5 in the drawn
-       p-well); the 2 MHz assist run at ff, 85 C, 1.50 V in L in :doc:`crossings` (schematic,
-       vwal_error 0.0070 VDD).
+       p-well); the slow-clock assist runs in :doc:`crossings` (extracted column).
    * - R8
      - blocks
      - Half-cycle sequencer paths miss at ss_100C_1v60 and ss_n40C_1v28, so BOOST can land after the
@@ -269,10 +268,9 @@ precharge release was not worked in that review. The faults it showed:
      - minor
      - WAL now floats for four phases (p1 to p4) where the plan's lowest-clock budget took three:
        1 nA over 1.5 us on 350 fF is 4.3 mV at 2 MHz, over the 0.003 VDD share at 1.30 V.
-     - The 2 MHz case was run once: 0.0070 VDD of total VWAL error at ff, 85 C in L, inside the
-       row. The assist deck changed while the crossings ran, and :doc:`crossings` says which
-       version each run took. In the present sequence WAL floats for three phases again (T4).
-     - :doc:`crossings`, the 2 MHz assist run.
+     - In the present sequence WAL floats for three phases again (T4). The leak itself misses at
+       2 MHz at fs, 85 C in L (C1).
+     - The slow-clock assist runs in :doc:`crossings`.
 
 Review of the present write sequence
 ------------------------------------
@@ -326,8 +324,8 @@ broke a row. What it showed:
    * - T4
      - none
      - Lowest clock. WAL floats for p1 to p3, three phases, as the plan's budget assumes.
-     - None needed.
-     - The 2 MHz assist run in :doc:`crossings`.
+     - None needed for the phases; the leak itself is C1.
+     - The slow-clock assist runs in :doc:`crossings`.
    * - T5
      - minor
      - A reset in p2 or p3 of a write drops every line at once, so the wordline falls onto a
@@ -512,3 +510,22 @@ Kit cells with their junctions and wiring
        SAE by 1.9 ns, the model 33 % off.
      - Every kit cell extracted; PCH_N, WLE and SAE placed NANDs.
      - Row model_access; the read_access edges.
+
+Lowest clock
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - risks
+     - At 2 MHz the off pull-up XMP4 leaks 4.8 nA into the floating WAL at fs, 85 C in L:
+       vwal_error 0.0396 VDD at 1.30 V (extracted column).
+     - Lowest clock 10 MHz in L (0.0266 VDD); 2 MHz in L pending.
+     - Slow-clock assist runs in :doc:`crossings`; :doc:`notes/assist_lowest_clock_l`.

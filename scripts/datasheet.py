@@ -674,7 +674,7 @@ PORTS = [
     ("RNG", "in", "Range select (0 = N, 1 = L), sampled with CE."),
     ("A[3:0]", "in", "Row address, sampled with CE."),
     ("D[15:0]", "in", "Write data, sampled with CE."),
-    ("Q[15:0]", "out", "Read data, held until SAE of the next read rises."),
+    ("Q[15:0]", "out", "Read data, held until SAE of the next read rises. Timed into one inv_2 and 5 fF."),
     ("READY", "out", "High in idle and in p5, when a new access can start."),
     ("VDD, VSS", "supply", "One supply, 1.30 to 1.98 V."),
 ]
@@ -699,7 +699,8 @@ def write_datasheet(path, context):
     lines += list_table(["Range", "RNG", "Supply", "VWAL during a write"],
                         [["N", "0", "1.62 to 1.98 V", "-0.10 VDD"], ["L", "1", "1.30 to 1.50 V", "-0.30 VDD"]],
                         [10, 10, 30, 30])
-    lines += [""] + textwrap.wrap(f"Every figure of this datasheet comes from the {name}.", 100)
+    lines += [""] + textwrap.wrap(f"Every figure of this datasheet comes from the {name}, except the lowest "
+                                  "clock under Application notes, whose runs are named there.", 100)
     if context["partial"]:
         lines += [""] + textwrap.wrap(
             "Note that this is a partial run, made of single benches run with ``signoff sim`` at a few corners "
@@ -796,7 +797,11 @@ def write_datasheet(path, context):
         "", "Application notes", "-----------------", "",
         "Clock", "~~~~~", "",
         "Every control line changes on a rising edge of CLK. The rows above were simulated with a clock",
-        "of 1.6 ns in N and 5.2 ns in L, and no other period was simulated. CE, WE, RNG, A and D must be",
+        "of 1.6 ns in N and 5.2 ns in L. WAL floats while it is pumped, from e1 to e4, and leaks, so the",
+        "clock must not be slower than 2 MHz in N and 10 MHz in L. At 2 MHz VWAL stayed within its row at",
+        "every corner in N, but at fs, 85 C in L it leaves its 0.03 VDD band (0.0396 VDD at 1.30 V); at",
+        "10 MHz it is 0.0266 VDD there. These figures are from the assist bench at slow clocks on commit",
+        "c616419 (extracted column), listed in doc/crossings.rst. CE, WE, RNG, A and D must be",
         "stable around e0 (the benches change them at the falling edge before it and hold them for one",
         "cycle). CE is ignored while READY is low, and back-to-back accesses start every six cycles.",
         "",
@@ -814,7 +819,9 @@ def write_datasheet(path, context):
         "Q is valid from e5 of the read in N and from e4 in L, and is held until SAE of the next read rises",
         "(after that read's e3 in N or e2 in L). For example, with the 1.6 ns clock in N and a read whose e0",
         "is at 13.6 ns, Q may be sampled from 21.6 ns until 28.0 ns if the next read starts at 23.2 ns.",
-        "A write does not change Q.",
+        "A write does not change Q. Every macro bench loads each Q with one sky130_fd_sc_hd__inv_2 and",
+        "5 fF, and Q's timing holds for that load. No heavier load was simulated; a long wire on Q can",
+        "delay it past e5 at ss, 0 C in N, so buffer Q next to the macro.",
     ]
 
     figures = context["figures"]

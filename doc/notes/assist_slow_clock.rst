@@ -2,7 +2,7 @@ Assist bench: no run at the lowest clock
 ========================================
 
 Symptom
-   The assist bench cannot be run at 2 MHz, the lowest clock of the macro. Setting the clock
+   The assist bench cannot be run at 2 MHz, the plan's lowest clock. Setting the clock
    alone (``--at tclk=500e-9``) leaves the deck's transient at a 20 ps step over 30 us, about 1.5
    million time points with every node saved. With the step scaled to the clock, the post script
    stopped with "a pulse or sample lies outside the simulated time".
@@ -23,4 +23,5 @@ Fix
 
 The run
    ``signoff sim scripts/crossings.toml assist_slow_clock --corner ff --at rng=1 --at tclk=5e-07
-   --samples 0`` (doc/crossings.rst has its figures).
+   --samples 0``, and the same copy on the extracted column at 2 to 50 MHz (doc/crossings.rst has
+   the figures and the commands).

@@ -43,12 +43,12 @@ simulated as Magic extracts it from the kit's layout, with its junctions and its
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | Macro clock. An access takes six rising edges (phases p0 to p5). Bench clock 1.6 ns in N and 5.2 ns in L |
+| CLK | in | Macro clock. An access takes six rising edges (phases p0 to p5). Bench clock 1.6 ns in N and 5.2 ns in L; no slower than 2 MHz in N and 10 MHz in L, where WAL's leak takes VWAL out of its band (assist bench, extracted column, doc/crossings.rst) |
 | RST_N | in | Asynchronous reset, active low. Every register resets, precharge is on, WAL is grounded and Q is 0 |
 | CE, WE | in | Access request and write select, sampled on a rising edge while READY is high |
 | A[3:0], D[15:0] | in | Row address and write data, captured with CE |
 | RNG | in | Range select, 0 for N and 1 for L, captured with CE. Change it only with CE low, and hold RNG = 1 only while VDD is at most 1.50 V |
-| Q[15:0] | out | Read data, held until the next read |
+| Q[15:0] | out | Read data, held until the next read. Timed into one sky130_fd_sc_hd__inv_2 and 5 fF |
 | READY | out | High in idle and in p5, when a new access can start |
 | VDD, VSS | supply | One supply, 1.30 to 1.98 V |
 
