@@ -525,7 +525,7 @@ Lowest clock
      - Test or run
    * - C1
      - risks
-     - At 2 MHz the off pull-up XMP4 leaks 4.8 nA into the floating WAL at fs, 85 C in L:
-       vwal_error 0.0396 VDD at 1.30 V (extracted column).
-     - Lowest clock 10 MHz in L (0.0266 VDD); 2 MHz in L pending.
-     - Slow-clock assist runs in :doc:`crossings`; :doc:`notes/assist_lowest_clock_l`.
+     - At 2 MHz, fs, 85 C in L, XMP4 leaks 4.8 nA into the floating WAL: vwal_error 0.0396 VDD
+       (extracted column).
+     - Lowest clock 10 MHz in L; 2 MHz pending.
+     - :doc:`crossings`; :doc:`notes/assist_lowest_clock_l`.
