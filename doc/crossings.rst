@@ -250,14 +250,10 @@ clock's figures are from row vwal in the CI run of commit 3b9a5f9. A bold entry 
      - 0.0103
 
 In N every corner stays inside the row at 2 MHz. In L, fs, 85 C leaves the 0.03 VDD band at 2 MHz
-at both supplies and at 4 MHz at 1.30 V, and stays inside at 10 MHz (0.0266 VDD at 1.30 V). The
-pump leaves WAL about 0.019 VDD shallow of its setting there (-0.365 V against -0.39 V at
-1.30 V, 2 MHz), and the floating WAL then rises about 13 mV a microsecond toward ground, so the
-leak adds to the shortfall. At ff, 85 C the pump overshoots (-0.465 V against -0.45 V at 1.50 V)
-and WAL rises about 7.5 mV a microsecond toward its setting, so the leak there shrinks the error,
-and ff, 85 C is not the worst case at a slow clock. The lowest clock is therefore 2 MHz in N and
-10 MHz in L. The leak is the level shifter's off pull-up XMP4, 4.8 nA into WAL at fs, 85 C,
-1.30 V (doc/notes/assist_lowest_clock_l.rst).
+at both supplies and at 4 MHz at 1.30 V, and stays inside at 10 MHz (0.0266 VDD at 1.30 V), so
+the lowest clock is 2 MHz in N and 10 MHz in L. ff, 85 C is not the worst case at a slow clock,
+because its pump overshoots and the leak runs toward the setting; the leak and its source are in
+doc/notes/assist_lowest_clock_l.rst.
 
 In every run of the table stress_write stays inside its row (at most 2.2075 V, ff in N at 2 MHz),
 and stress_idle in L is at most 1.5355 V (fs, 1.50 V, 20 MHz). stress_idle at 1.98 V in N at

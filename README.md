@@ -133,7 +133,9 @@ against budgets of 10 and 20. Each macro run holds about 3 GB, so `make check` r
 five jobs at most. In the CI run of commit 3b9a5f9, with the kit cells as extracted, the ten pattern
 runs took 19.6 to 23.5 minutes of wall time each in N and 24.3 to 26.8 in L with one thread, five
 jobs on 8 cores (13.4 to 15.8 and 17.1 to 19.1 for commit 51770fc), the ten model runs 5.8 to 7.0
-minutes, and the whole CI 5,909 s, over its 45-minute budget (3,353 s for 51770fc). Slices of the
+minutes, and the whole CI 5,909 s, over its 45-minute budget (3,353 s for 51770fc). The CI run of
+commit 6212518, whose circuits are those of 3b9a5f9, took 5,601 s, its pattern runs 19.7 to 23.3
+minutes in N and 25.9 to 27.4 in L (from the times of each run's files). Slices of the
 pattern deck run side by side put about a tenth of that growth on the circuit (signoff/pending,
 row cpu_time).
 
